@@ -1,0 +1,50 @@
+# CALIBRATION CONTROLLER
+CAL_RTL       := rtl/lowbiq_cal.sv
+CAL_COSIM_RTL := rtl/lowbiq_cal_cosim.sv
+COSIM_DIR     := build/cosim
+COSIM_LIBRARY := $(COSIM_DIR)/lowbiq_cal_cosim.so
+LOGIC_DIR     := build/logic
+VLNGGEN       := /usr/local/share/ngspice/scripts/vlnggen
+
+.PHONY: cosim cosim-smoke logic-cases logic-reset logic-synth
+
+# D_COSIM LIBRARY
+# vlnggen names its library after the first .v argument. These sources are .sv, so it
+# writes a bare .so, which is renamed.
+cosim: $(COSIM_LIBRARY)
+
+$(COSIM_LIBRARY): $(CAL_RTL) $(CAL_COSIM_RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice -b $(VLNGGEN) $(abspath $^) > vlnggen.log 2>&1
+	@test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen built no library"; exit 1; }
+	mv $(COSIM_DIR)/.so $@
+
+cosim-smoke: $(COSIM_LIBRARY)
+	ngspice -b tests/cases/cosim_smoke.sp > $(COSIM_DIR)/smoke.log 2>&1; \
+	status=$$?; grep -E '^[a-z_]+ = |^cosim_smoke' $(COSIM_DIR)/smoke.log; exit $$status
+
+# ICARUS BENCHES
+$(LOGIC_DIR)/lowbiq_cal_tb.vvp: $(CAL_RTL) tests/logic/lowbiq_analog_model.sv tests/logic/lowbiq_cal_tb.sv
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $@ $^
+
+$(LOGIC_DIR)/lowbiq_cal_reset_tb.vvp: $(CAL_RTL) tests/logic/lowbiq_cal_reset_tb.sv
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $@ $^
+
+logic-cases: $(LOGIC_DIR)/lowbiq_cal_tb.vvp
+	vvp -n $< > $(LOGIC_DIR)/cases.log
+	@cat $(LOGIC_DIR)/cases.log
+	@tail -n 1 $(LOGIC_DIR)/cases.log | grep -q '^[0-9]* passed, 0 failed$$'
+
+logic-reset: $(LOGIC_DIR)/lowbiq_cal_reset_tb.vvp
+	vvp -n $< > $(LOGIC_DIR)/reset.log
+	@cat $(LOGIC_DIR)/reset.log
+	@grep -q '^unknown_outputs = 0$$' $(LOGIC_DIR)/reset.log
+
+# SYNTHESIS READ
+logic-synth: $(CAL_RTL)
+	mkdir -p $(LOGIC_DIR)
+	yosys -q -l $(LOGIC_DIR)/yosys.log -p 'read_slang $(CAL_RTL); synth -top lowbiq_cal; select -assert-none t:$$_DLATCH* t:$$dlatch* t:$$_SR_* t:$$sr; stat'
+	@! grep '^Warning' $(LOGIC_DIR)/yosys.log

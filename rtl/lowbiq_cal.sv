@@ -1,0 +1,196 @@
+// Successive-approximation f0 calibration for the LOWBIQ biquad.
+`timescale 1ns / 1ps
+
+module lowbiq_cal #(
+  parameter int signed CORRECTION = 0
+) (
+  input  logic       clk, rst_n, cal_en, cmp,
+  input  logic [5:0] trim,
+  output logic [5:0] code,
+  output logic       cmp_en, vc_bridge, boot_park, cal_done, cal_err);
+
+  localparam logic [5:0] ACQUIRE_CODE = 6'b111111;
+  localparam logic [5:0] START_CODE   = 6'b100000;
+  localparam logic [4:0] BRIDGE_LAST  = 5'd7;   // last cycle with the bridge closed
+  localparam logic [4:0] ACQUIRE_LAST = 5'd15;
+  localparam logic [4:0] TRIAL_LAST   = 5'd19;
+  localparam logic [2:0] FINAL_TRIAL  = 3'd5;
+
+  typedef enum logic [1:0] {ACQUIRE, TRIAL, DONE} state_t;
+
+  // RESET SYNCHRONISER
+  // cal_en low holds the controller in reset, so raising it starts a calibration.
+  logic       reset_request_n;
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  assign reset_request_n = rst_n & cal_en;
+
+  always_ff @(posedge clk or negedge reset_request_n)
+    if (!reset_request_n) reset_sync <= 2'b00;
+    else                  reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // COMPARATOR READ
+  // The comparator is read on the falling edge after it fires. A read at the next rising
+  // edge can take the result of a new firing once the clock tree delay is added.
+  logic fire;          // cmp_en before gating
+  logic fire_next;     // next rising edge is a firing edge
+  logic read_valid;
+  logic read_value;
+
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) begin
+      fire       <= 1'b0;
+      read_valid <= 1'b0;
+      read_value <= 1'b0;
+    end else begin
+      fire       <= fire_next;
+      read_valid <= fire;
+      read_value <= cmp;
+    end
+
+  // SEQUENCER
+  state_t      state;
+  logic [4:0]  step;        // cycle within acquisition or trial
+  logic [2:0]  trial;       // 0 for the MSB
+  logic [5:0]  code_reg;
+  logic [6:0]  pattern;     // acquisition reads, oldest first
+  logic [1:0]  d1_quadrant; // step[1:0] of the D1 edges
+  logic signed [2:0] tally; // ones at D1 minus ones at D2
+  logic        bridge, park, done, error;
+
+  logic [7:0]  reads;
+  logic [3:0]  first_period, second_period;
+  logic [1:0]  quadrant;
+  logic        firing_parity;
+  logic        phase_found;
+  logic [1:0]  found_quadrant;
+  logic signed [2:0] tally_next;
+  logic [5:0]  trial_bit;
+  logic [5:0]  decided;
+  logic [5:0]  corrected;
+  logic [4:0]  step_next;
+  logic        bridge_next;
+
+  // Phase from the acquisition reads. The first 1 after a 0 is D1.
+  assign reads         = {pattern, read_value};
+  assign first_period  = reads[7:4];
+  assign second_period = reads[3:0];
+
+  always_comb begin
+    phase_found = first_period == second_period;
+    found_quadrant = 2'd0;
+    case (first_period)
+      4'b0110: found_quadrant = 2'd1;
+      4'b0011: found_quadrant = 2'd2;
+      4'b1001: found_quadrant = 2'd3;
+      4'b1100: found_quadrant = 2'd0;
+      default: phase_found = 1'b0;
+    endcase
+  end
+
+  // Each pair votes r1 - r2, so the majority of the pairs is the sign of the tally.
+  assign quadrant = step[1:0];
+
+  always_comb begin
+    tally_next = tally;
+    if (read_valid && read_value)
+      tally_next = (quadrant == d1_quadrant) ? tally + 3'sd1 : tally - 3'sd1;
+  end
+
+  assign trial_bit = START_CODE >> trial;
+  assign decided   = (tally_next > 3'sd0) ? (code_reg & ~trial_bit) : code_reg;
+
+  always_comb begin
+    int signed difference;
+    difference = int'(decided) - CORRECTION;
+    if (difference < 0)       corrected = 6'd0;
+    else if (difference > 63) corrected = 6'd63;
+    else                      corrected = 6'(difference);
+  end
+
+  always_comb begin
+    step_next = step + 5'd1;
+    if (state == DONE)
+      step_next = step;
+    else if ((state == ACQUIRE && step == ACQUIRE_LAST) || (state == TRIAL && step == TRIAL_LAST))
+      step_next = 5'd0;
+  end
+
+  assign bridge_next = state != DONE && !(state == TRIAL && step == TRIAL_LAST && trial == FINAL_TRIAL)
+                       && step_next <= BRIDGE_LAST;
+
+  // D1 and D2 are two edges apart, so the firing edges of a trial share one parity.
+  assign firing_parity = step_next[0] ^ d1_quadrant[0];
+
+  always_comb begin
+    case (state)
+      ACQUIRE: fire_next = step >= BRIDGE_LAST && step < ACQUIRE_LAST;
+      TRIAL:   fire_next = !error && step >= BRIDGE_LAST && step < TRIAL_LAST
+                           && !firing_parity;
+      default: fire_next = 1'b0;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      state       <= ACQUIRE;
+      step        <= 5'd0;
+      trial       <= 3'd0;
+      code_reg    <= ACQUIRE_CODE;
+      pattern     <= 7'd0;
+      d1_quadrant <= 2'd0;
+      tally       <= 3'sd0;
+      bridge      <= 1'b1;
+      park        <= 1'b1;
+      done        <= 1'b0;
+      error       <= 1'b0;
+    end else begin
+      step   <= step_next;
+      bridge <= bridge_next;
+      park   <= bridge_next | bridge;
+
+      case (state)
+        ACQUIRE: begin
+          if (read_valid) pattern <= reads[6:0];
+          if (step == ACQUIRE_LAST) begin
+            state       <= TRIAL;
+            code_reg    <= START_CODE;
+            d1_quadrant <= found_quadrant;
+            error       <= !phase_found;
+          end
+        end
+
+        // With no phase found, the schedule runs on at 100000 with the comparator off, so
+        // cal_done still rises after 136 cycles, together with cal_err.
+        TRIAL: begin
+          tally <= tally_next;
+          if (step == TRIAL_LAST) begin
+            tally <= 3'sd0;
+            if (trial == FINAL_TRIAL) begin
+              state <= DONE;
+              done  <= 1'b1;
+              if (!error) code_reg <= corrected;
+            end else begin
+              trial <= trial + 3'd1;
+              if (!error) code_reg <= decided | (trial_bit >> 1);
+            end
+          end
+        end
+
+        default: ;
+      endcase
+    end
+
+  // OUTPUTS
+  // trim reaches code without a clock, for operating points recomputed after calibration.
+  assign code      = cal_en ? code_reg : trim;
+  assign cmp_en    = cal_en & fire;
+  assign vc_bridge = cal_en & bridge;
+  assign boot_park = cal_en & park;
+  assign cal_done  = done;
+  assign cal_err   = error;
+
+endmodule
