@@ -1,0 +1,32 @@
+VDIBA operating point
+.include cells/vdiba.spice
+.include cells/bias.spice
+
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+vcmsrc vcmi 0 {vdd/2}
+rcm vcmi vcm 50
+ccm vcm 0 10p
+bibias vdd ibias i=20u*(temper+273.15)/300.15
+
+* DUT WITH THE FILTER LOOP CLOSED THROUGH A VCR AT ITS 20 MHZ GATE VOLTAGE
+xbias ibias vcm vb5 vdd 0 bias
+xv out vin2 z wn ibias vb5 vdd 0 vdiba
+xvcr wn vc out vcm sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+vvc vc vcm 0.63
+xc1 out 0 sky130_fd_pr__cap_mim_m3_1 w=49 l=49
+xc2 z 0 sky130_fd_pr__cap_mim_m3_1 w=49 l=49
+rin2 vcmi vin2 50
+
+.control
+op
+let offset = 1000*(v(out) - v(vin2))
+let zdia = 1000*(v(z) - v(xv.dia))
+let tail = v(xv.tail)
+
+echo "ota_offset_mv = $&offset"
+echo "z_minus_diode_mv = $&zdia"
+echo "tail_v = $&tail"
+print @m.xv.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xv.xm5.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xv.xm7.msky130_fd_pr__nfet_01v8[vdsat] v(vb5) v(wn) v(z) v(out) @m.xv.xm5.msky130_fd_pr__pfet_01v8_lvt[id] @m.xv.xm7.msky130_fd_pr__nfet_01v8[id] i(vdd)
+.endc
+.end

@@ -1,0 +1,200 @@
+Whole LOWBIQ circuit from reset
+.include cells/lowbiq_core.spice
+.include cells/lowbiq.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* TIMING
+* reset is released 3.3 ns after a rising clock edge, away from the edge, with the sine's zero on the edges
+.param period=12.5n
+.param release=43.3n
+
+* SUPPLIES AND REFERENCES
+* the analog pins and the controller's output cells have separate supplies, so that each is measured
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+vcmsrc vcmi 0 {vdd/2}
+rcm vcmi vcm 50
+ccm vcm 0 10p
+bibias vdd ibias i=20u*(temper+273.15)/300.15
+
+* LOW-PASS TIE WITH THE CALIBRATION SINE
+vin1 in1 0 0 ac 0
+rin1 in1 vin1 50
+vin2 in2 vcmi 0 ac 0 sin(0 0.1 20meg 0)
+rin2 in2 vin2 50
+vin3 in3 0 0 ac 0
+rin3 in3 vin3 50
+
+* CLOCK
+* 80 MHz with 100 ps edges, centred on the sine's quarter points, buffered as the chip's clock leaf
+vclksrc clksrc 0 pulse(0 {vdd} {-50p} 100p 100p {period/2-100p} {period})
+xclkbuf clksrc 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
+
+* CONTROL PINS
+vrst rst_n 0 pwl(0 0 {release} 0 {release+100p} {vdd})
+vcalen cal_en 0 {vdd}
+vtrim5 trim5 0 0
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* CONTROLLER
+* bit order is most significant first in both vectors; the other order swaps clock and reset silently
+aadc [clk rst_n cal_en cmp_in trim5 trim4 trim3 trim2 trim1 trim0] [dclk drst dcalen dcmp dt5 dt4 dt3 dt2 dt1 dt0] adc_in
+adut [dclk drst dcalen dcmp dt5 dt4 dt3 dt2 dt1 dt0] [dc5 dc4 dc3 dc2 dc1 dc0 dcmpen dbridge dpark ddone derr] controller
+adac [dc5 dc4 dc3 dc2 dc1 dc0 dcmpen dbridge dpark ddone derr] [code5 code4 code3 code2 code1 code0 lcmpen lbridge lpark cal_done cal_err] dac_out
+.model adc_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
+.model dac_out dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p)
+.model controller d_cosim simulation="$ROOT/build/cosim/lowbiq_cal_cosim.so"
+
+* CODE HOLD
+* d_cosim is not evaluated in an operating point, where its outputs read low. For the analyses after
+* calibration the bench holds the found code on the output cells' inputs, and the last transient shows
+* that the controller itself returns trim on code.
+vhold hold 0 0
+bh5 lc5 0 v = v(hold) > 0.5 ? v(trim5) : v(code5)
+bh4 lc4 0 v = v(hold) > 0.5 ? v(trim4) : v(code4)
+bh3 lc3 0 v = v(hold) > 0.5 ? v(trim3) : v(code3)
+bh2 lc2 0 v = v(hold) > 0.5 ? v(trim2) : v(code2)
+bh1 lc1 0 v = v(hold) > 0.5 ? v(trim1) : v(code1)
+bh0 lc0 0 v = v(hold) > 0.5 ? v(trim0) : v(code0)
+
+* CONTROLLER OUTPUT CELLS
+xb5 lc5 0 0 vddd vddd c5 sky130_fd_sc_hd__buf_2
+xb4 lc4 0 0 vddd vddd c4 sky130_fd_sc_hd__buf_2
+xb3 lc3 0 0 vddd vddd c3 sky130_fd_sc_hd__buf_2
+xb2 lc2 0 0 vddd vddd c2 sky130_fd_sc_hd__buf_2
+xb1 lc1 0 0 vddd vddd c1 sky130_fd_sc_hd__buf_2
+xb0 lc0 0 0 vddd vddd c0 sky130_fd_sc_hd__buf_2
+xbcmpen lcmpen 0 0 vddd vddd cmp_en sky130_fd_sc_hd__buf_2
+xbbridge lbridge 0 0 vddd vddd vc_bridge sky130_fd_sc_hd__buf_2
+xbpark lpark 0 0 vddd vddd boot_park sky130_fd_sc_hd__buf_2
+xbcmp cmp 0 0 vddd vddd cmp_in sky130_fd_sc_hd__buf_1
+
+* FILTER
+xdut vin1 vin2 vin3 out vcm ibias clk cmp_en vc_bridge boot_park cmp c5 c4 c3 c2 c1 c0 vdd 0 lowbiq
+* the ADC input that the filter drives
+cload out 0 0.2p
+
+.save v(vdd) v(out) v(vin2) v(vcm) v(clk) v(cmp_en) v(rst_n) v(cal_done) v(cal_err) i(vdd) i(vddd)
+.save v(lc5) v(lc4) v(lc3) v(lc2) v(lc1) v(lc0) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xdut.vdac) v(xdut.xcore.vc)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* CALIBRATION FROM RESET
+tran 100p 2.0u 0 250p
+let supply = v(vdd)[0]
+let half = supply/2
+set half = "$&half"
+meas tran release_at when v(rst_n)=half rise=1
+meas tran done_at when v(cal_done)=half rise=1
+let cal_time_us = (done_at - release_at)*1e6
+echo "cal_time_us = $&cal_time_us"
+let last = length(time) - 1
+let b5 = v(lc5)[last] gt half
+let b4 = v(lc4)[last] gt half
+let b3 = v(lc3)[last] gt half
+let b2 = v(lc2)[last] gt half
+let b1 = v(lc1)[last] gt half
+let b0 = v(lc0)[last] gt half
+let code_found = 32*b5 + 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0
+let err_found = v(cal_err)[last] gt half
+echo "code_found = $&code_found"
+echo "cal_err = $&err_found"
+
+* POWER AFTER CALIBRATION
+* the controller's own logic is not simulated here, so the 40 uA of the power budget stands in for it
+let after = done_at + 100n
+meas tran analog_ua avg i(vdd) from=$&after to=2.0u
+meas tran cells_ua avg i(vddd) from=$&after to=2.0u
+let power_mw = (-analog_ua - cells_ua + 40u)*supply*1e3
+let power_analog_mw = -analog_ua*supply*1e3
+echo "power_analog_mw = $&power_analog_mw"
+echo "power_mw = $&power_mw"
+
+* WAVEFORMS FOR THE PHASE AND DECISION MEASUREMENTS
+linearize v(vin2) v(out) v(vcm) v(clk) v(cmp_en)
+wrdata whole_calibration.txt v(vin2) v(out) v(vcm) v(clk) v(cmp_en)
+setplot tran1
+
+* HOLD THE FOUND CODE
+* cal_en low puts trim on code without a clock, so the new operating point keeps the found code
+alter vcalen dc = 0
+alter vhold dc = 1
+let t = b5*supply
+alter vtrim5 dc = $&t
+let t = b4*supply
+alter vtrim4 dc = $&t
+let t = b3*supply
+alter vtrim3 dc = $&t
+let t = b2*supply
+alter vtrim2 dc = $&t
+let t = b1*supply
+alter vtrim1 dc = $&t
+let t = b0*supply
+alter vtrim0 dc = $&t
+op
+let code_ac = 32*(v(c5) gt $half) + 16*(v(c4) gt $half) + 8*(v(c3) gt $half) + 4*(v(c2) gt $half) + 2*(v(c1) gt $half) + (v(c0) gt $half)
+echo "code_ac = $&code_ac"
+print v(xdut.vdac) v(xdut.xcore.vc) v(vcm)
+
+* LOW-PASS
+alter vin2 acmag = 1
+ac dec 200 1meg 100meg
+let lp_lag = -cph(v(out))*180/pi
+meas ac f0_hz when lp_lag=90
+meas ac lag_ac find lp_lag at=20meg
+meas ac lag_below find lp_lag at=19.9meg
+meas ac lag_above find lp_lag at=20.1meg
+let f0_mhz = f0_hz/1e6
+echo "f0_mhz = $&f0_mhz"
+let lag_slope = (lag_above - lag_below)
+echo "lp_phase_ac_deg = $&lag_ac"
+echo $&lag_ac $&lag_slope > whole_ac.txt
+
+* BAND-PASS
+alter vin2 acmag = 0
+alter vin3 acmag = 1
+ac dec 200 1meg 100meg
+let bp = db(v(out))
+meas ac bp_peak max bp
+let bp_edge = bp_peak - 3.0103
+meas ac f_low when bp=bp_edge rise=1
+meas ac f_high when bp=bp_edge fall=1
+let q = sqrt(f_low*f_high)/(f_high - f_low)
+echo "q = $&q"
+
+* BAND-REJECT
+alter vin3 acmag = 0
+alter vin1 acmag = 1
+alter vin2 acmag = 1
+ac lin 1 1meg 1meg
+let pass_db = db(v(out))
+set pass_db = "$&pass_db"
+ac lin 3001 10meg 40meg
+let br = db(v(out))
+meas ac br_min min br
+let notch_db = $pass_db - br_min
+echo "notch_db = $&notch_db"
+
+* NOISE
+alter vin1 acmag = 0
+save all
+noise v(out) vin2 dec 20 10k 100meg
+let noise_uv = onoise_total*1e6
+echo "noise_uv = $&noise_uv"
+
+* DISTORTION AT 5 MHZ, 50 MV
+alter vin2 acmag = 0
+alter @vin2[sin] = [ 0 0.05 5meg 0 ]
+save v(out)
+tran 100p 600n 0 250p
+linearize v(out)
+wrdata whole_distortion.txt v(out)
+.endc
+.end

@@ -1,0 +1,55 @@
+.subckt lowbiq_core vin1 vin2 vin3 out vcm ibias vdac clk cmp_en vc_bridge boot_park cmp vdd vss
+
+* VDIBA AND BIAS
+xbias ibias vcm vb5 vdd vss bias
+xvdiba out vin2 z wn ibias vb5 vdd vss vdiba
+
+* FILTER CAPACITORS
+* 4.8 pF each; the signal node takes the top plate, the bottom plate's parasitic goes to the driven pin
+XC1 out vin1 sky130_fd_pr__cap_mim_m3_1 w=48.85 l=48.85
+XC2 z vin3 sky130_fd_pr__cap_mim_m3_1 w=48.85 l=48.85
+
+* TRIODE RESISTOR
+* body is an isolated p-well on vcm; W/L 17.4 gives about 1.46 kOhm at Veff 0.14 V, the tt setting for 20 MHz
+XMR wn vc out vcm sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.5 nf=2 ad=1.26 as=2.52 pd=9.98 ps=19.96
+
+* GATE FEED
+* 200 kOhm with 0.85 pF on vc puts the bootstrap corner near 1 MHz, 14 dB below the 5 MHz THD tone
+XRB vdac vc vss sky130_fd_pr__res_high_po w=0.35 l=215
+* minimum switches, so that the charge they inject on opening stays under 0.5 mV on vc
+XSBN vdac vc_bridge vc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSBP vdac bridge_b vc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* GATE BOOTSTRAP
+* 0.4 pF each, five times the gate, switch and resistor load on vc, so vc follows the channel's mean
+XCBO vc plate_out sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+XCBW vc plate_wn sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+* the plates sit at vcm while the bridge holds vc, so that they store the DC of the signal they return to
+XSON out park_b plate_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOP out boot_park plate_out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSWN wn park_b plate_wn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSWP wn boot_park plate_wn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPON vcm boot_park plate_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPOP vcm park_b plate_out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPWN vcm boot_park plate_wn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPWP vcm park_b plate_wn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* LOCAL INVERTERS
+* minimum inverters, the switches they drive are small
+XIBN bridge_b vc_bridge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIBP bridge_b vc_bridge vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIPN park_b boot_park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIPP park_b boot_park vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* COMPARATOR
+xcmp out vcm clk cmp_en cmp vdd vss comparator
+
+* ESTIMATED WIRE LOADS
+* estimated wire load, removed once the core is drawn
+Cwout out vss 30f
+Cwz z vss 20f
+Cwwn wn vss 20f
+Cwvc vc vss 5f
+Cwpo plate_out vss 5f
+Cwpw plate_wn vss 5f
+.ends lowbiq_core
