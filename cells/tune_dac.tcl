@@ -2,17 +2,17 @@
 
 # DESIGN POINT AT TT
 # Gate voltages above vcm + Vt, with Vt by linear extrapolation of the triode conductance
-set vbot_veff  -0.0186  ;# two diode replicas at the string current
-set top_veff    0.3713  ;# vdd - vcm - Vt, the top tap is vdd itself
+set vbot_veff  -0.0156  ;# two diode replicas at the string current
+set top_veff    0.3686  ;# vdd - vcm - Vt, the top tap is vdd itself
 set code0_g     155e-6  ;# keeps code 0 below 16 MHz at ff_cold with low C
 set total_ohm   38000.0 ;# about 10 uA from vdd - vbot
 set codes 64
 
-# Channel conductance of the vcr device at tt, fitted within 1.3% from -60 to 400 mV:
+# Channel conductance of the vcr device at tt, fitted within 0.8% from -60 to 400 mV:
 # g = slope * knee * ln(1 + exp((veff - shift) / knee))
-set slope 4.809e-3
+set slope 4.719e-3
 set knee  0.045
-set shift 0.005
+set shift 0.006
 
 proc conductance {veff} {
     global slope knee shift
@@ -57,8 +57,8 @@ puts ""
 puts "* BOTTOM REPLICA"
 puts "* two copies of the vcr device in a p-well on vcm, so vbot follows vcm + Vt over corners"
 puts "* at 5 uA each they sit [format %.0f [expr {-1000.0 * $vbot_veff}]] mV below Vt at tt, under the lowest tap"
-puts "XMD1 vbot vbot vcm vcm sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.5 nf=1 ad=2.523 as=2.523 pd=17.98 ps=17.98"
-puts "XMD2 vbot vbot vcm vcm sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.5 nf=1 ad=2.523 as=2.523 pd=17.98 ps=17.98"
+puts "XMD1 vbot vbot vcm vcm sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.5 nf=2 ad=1.26 as=2.52 pd=9.98 ps=19.96"
+puts "XMD2 vbot vbot vcm vcm sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.5 nf=2 ad=1.26 as=2.52 pd=9.98 ps=19.96"
 puts ""
 
 puts "* STRING"
