@@ -90,7 +90,8 @@ proc tone::lag {times input output frequency} {
 # Harmonics 2 to the given order, in dB below the fundamental.
 proc tone::thd_db {times values frequency {order 9}} {
     set fundamental [lindex [tone::component $times $values $frequency] 0]
-    if {$fundamental <= 0} {
+    set largest [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
+    if {$fundamental <= 1e-6*$largest} {
         error "no fundamental at $frequency Hz"
     }
     set power 0.0

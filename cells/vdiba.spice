@@ -1,18 +1,18 @@
 .subckt vdiba vp vn z wn vtail vb5 vdd vss
 
 * OTA INPUT PAIR
-* lvt pair keeps the tail drain above 0.2 V at ss_cold; W sets gm near 650 uS at 75 uA a side
+* lvt pair keeps the tail drain near 0.15 V at ss_cold; W sets gm near 800 uS at 75 uA a side
 XM1 dia vp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 XM2 z vn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * OTA MIRROR
 * lvt at the buffer's current density so that z rests at the diode voltage with no systematic offset
-XM3 dia dia vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
-XM4 z dia vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
+XM3 dia dia vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.5 l=0.5 nf=3 ad=3.26 as=4.35 pd=24.45 ps=32.6
+XM4 z dia vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.5 l=0.5 nf=3 ad=3.26 as=4.35 pd=24.45 ps=32.6
 
 * TAIL
-* 5.25 times the bias diode for about 105 uA, which puts gm near 650 uS
-XM7 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=126 l=1 nf=14 ad=18.27 as=20.88 pd=130.06 ps=148.64
+* 7.5 times the bias diode for about 150 uA, which brings Q near 1 at the 20 MHz setting
+XM7 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=15 ad=24.36 as=27.84 pd=184.9 ps=211.9
 
 * INVERTING BUFFER
 * M5 and M6 matched, each in its own n-well tied to its source, so the gain is -1 at large signal too

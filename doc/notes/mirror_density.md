@@ -1,0 +1,5 @@
+# VDIBA: z away from the mirror's diode
+
+After the tail was first changed from 150 uA to 105 uA, M3 and M4 no longer ran at M6's current density. `z` sat 40 mV below the diode node at tt and 52 mV at ff_hot, which put 1.6 to 2.4 mV of systematic offset at the OTA's input (`signoff sim signoff/lowbiq.toml vdiba_op`, figures `z_minus_diode_mv` and `ota_offset_mv`).
+
+M3 and M4 must carry half the tail at the same current per micron as M6, so their width is (I_tail / 2) / I_buffer times M6's. With the tail at 150 uA and the buffer at 360 uA that is 22.5 um against 108 um. Every change of the tail or buffer ratio now changes M3 and M4 with it.
