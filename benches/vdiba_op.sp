@@ -23,10 +23,16 @@ op
 let offset = 1000*(v(out) - v(vin2))
 let zdia = 1000*(v(z) - v(xv.dia))
 let tail = v(xv.tail)
-
+let gate = v(vb5)
+let buffer = 1e6*@m.xv.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
+let tail_current = 1e6*@m.xv.xm7.msky130_fd_pr__nfet_01v8[id]
+let gm = 1e6*@m.xv.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
 echo "ota_offset_mv = $&offset"
 echo "z_minus_diode_mv = $&zdia"
 echo "tail_v = $&tail"
-print @m.xv.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xv.xm5.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xv.xm7.msky130_fd_pr__nfet_01v8[vdsat] v(vb5) v(wn) v(z) v(out) @m.xv.xm5.msky130_fd_pr__pfet_01v8_lvt[id] @m.xv.xm7.msky130_fd_pr__nfet_01v8[id] i(vdd)
+echo "m5_gate_v = $&gate"
+echo "buffer_ua = $&buffer"
+echo "tail_ua = $&tail_current"
+echo "pair_gm_us = $&gm"
 .endc
 .end
