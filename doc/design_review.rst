@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was read against the specification before the first circuit, and again later for three more cases. Each finding below keeps its failing case, its severity, what the design does about it and the bench or run that covers it here. Figures come from ``signoff run signoff/lowbiq.toml`` on the schematic unless a row names another run.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - The vcr's even harmonic puts 8 to 14 mV on ``out`` at both decision edges, a dead band of 4 to 7% of f0.
+     - fatal
+     - Gate bootstrap from ``out`` and ``wn`` to ``vc``, with the DAC feeding ``vc`` through 200 kOhm bridged only while a code settles.
+     - ``whole`` prints ``decision_mean_mv`` at every corner. It is 5.5 to 10.4 mV with the bootstrap, so the dead band is still several percent wide. The f0 rows.
+   * - R2
+     - Rectification in the vcr moves the calibration point by about 3%.
+     - serious
+     - The same bootstrap.
+     - ``whole`` prints ``cal_shift_pct``, the large-signal against small-signal f0 difference. The ``swing`` bench runs the filter loop with the vcr and with a linear resistor side by side: at ff_cold the lag at 20 MHz grows from 88 to 101 degrees with the vcr and from 89 to 105 degrees with the resistor between 10 and 100 mV, so the shift comes from the VDIBA (see R5).
+   * - R3
+     - Veff at 20 MHz does not cancel over corners, so code 63 misses 24 MHz at slow-hot and code 0 misses 16 MHz at fast-cold.
+     - fatal
+     - Five corners, a geometric string in channel conductance and a bottom tap near Vt.
+     - ``span`` at five corners. span_low is open at ff_cold (16.1 MHz against 16).
+   * - R4
+     - An nfet_01v8 pair leaves no tail headroom at ss_cold.
+     - fatal
+     - nfet_01v8_lvt pair.
+     - ``vdiba_op`` prints ``tail_v``: 0.144 V at ss_cold, 0.21 V at tt. The q row.
+   * - R5
+     - gm compression at 141 mV differential makes the small-signal f0 land high.
+     - serious
+     - Measured, not yet fixed. The pair runs near weak inversion (gm/Id about 12) and compresses far more than the plan's 3%, worst at -40 C.
+     - ``whole`` prints ``cal_shift_pct``: 5.2% at tt, 10.6% at ss_cold and 11.5% at ff_cold. The f0 row is open at both cold corners.
+   * - R6
+     - A pfet_01v8 buffer's M5 cannot be biased at ss_cold.
+     - fatal
+     - M5 and M6 matched pfet_01v8_lvt in their own n-wells, M5's gate from a replica on vcm sunk by a wide nfet.
+     - ``vdiba_op`` prints ``m5_gate_v`` and ``buffer_ua``: 71 mV and 240 uA at ss_cold, where the sink is near its edge.
+   * - R7
+     - Unequal mirror drains give 4 to 8 mV of OTA offset.
+     - serious
+     - M3 and M4 pfet_01v8_lvt at M6's current density.
+     - ``vdiba_op`` prints ``ota_offset_mv`` (0.4 mV or less) and ``z_minus_diode_mv`` (9.6 mV or less).
+   * - R8
+     - A clock gate before the comparator delays its aperture by up to 200 ps.
+     - serious
+     - Clocked from ``clk`` through two sized inverters, enable on the tail.
+     - ``comparator`` bench prints ``aperture_ps``: 270 ps at tt, 376 ps at ss_cold and 212 ps at ff_hot, which lowers f0 by 1.7 to 2.4%.
+   * - R9
+     - Kickback on ``out`` leaves a residue at the next decision.
+     - serious
+     - The comparator fires only on decision edges after acquisition, and its reference gate carries 4.8 pF behind 0.6 kOhm.
+     - ``comparator`` bench prints ``kick_in_mv``, ``kick_ref_mv``, ``kick_residue_mv`` (-0.76 to +0.32 mV) and ``kick_residue_next_edge_mv``.
+   * - R10
+     - The controller reads the comparator at the edge that fires it again.
+     - serious
+     - The comparator is read on the falling edge after each firing.
+     - ``make logic-cases``: late comparator and race cases. ``whole`` at ff_hot.
+   * - R11
+     - Counting the decision phase from reset release fails with a synchroniser, a mid-calibration reset or a missing sine.
+     - fatal
+     - Phase acquisition from the comparator, ``cal_err`` with code 100000 when no phase is found, and a reset restarts.
+     - ``make logic-cases``: release at each of the four phases, mid-calibration reset, synchroniser, missing sine.
+   * - R12
+     - AC and noise after the transient run at the reset code.
+     - minor
+     - ``cal_en`` low puts ``trim`` on ``code`` combinationally. ngspice does not evaluate d_cosim in an operating point, so the bench also holds the found code at the output cells for the analyses.
+     - ``whole`` prints ``code_found`` and ``code_ac``, which agree at every corner. ``make logic-cases``, case ``cal_en low``.
+   * - R13
+     - A buffer sized for 150 Ohm loads ``z`` so much that Q falls.
+     - minor
+     - Rout about 350 Ohm with M5 and M6 at 108 um.
+     - q row: 0.86 to 1.01 over the corners.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - S1
+     - At code 100000 a lag of 110 degrees reads 0,0,1,1 and a lag of 70 degrees reads 0,1,1,0, the same repeating pattern, so a fixed choice takes the peaks for decision edges at one extreme corner.
+     - fatal
+     - Acquisition runs at code 111111, where f0 is above 20 MHz at every corner. The first edge reading 1 after one reading 0 is the first decision edge. The span_high row guards the premise; a narrower input pair that lowered the top of the span to 19.9 MHz at ss_hot made acquisition fail there (``cal_err`` = 1).
+     - ``make logic-cases`` with f0 at code 100000 of 15 and 25 MHz. ``whole`` prints ``cal_err`` at every corner.
+   * - S2
+     - Opening the vc bridge at a signal peak leaves the bootstrap capacitors' charge 40 mV or more off, about 6% of f0 during the decisions.
+     - serious
+     - The capacitors' signal plates sit at vcm while the bridge is closed and return to ``out`` and ``wn`` one clock after it opens (``boot_park``).
+     - ``whole``: the f0 rows and ``decision_mean_mv``. ``make logic-cases`` checks the ``boot_park`` timing.
+   * - S3
+     - The inverting buffer nearly cuts off at the calibration amplitude, so the small-signal f0 lands about 6% high.
+     - serious
+     - Open. In the ``swing`` bench at ff_cold, twice the buffer current took 2.7 degrees off the 16 degrees of large-signal lag shift, and a pair three times narrower took 12 degrees off, so the OTA's compression (R5) dominates. No fixed code correction fits, since the shift runs from 0.1% at ff_hot to 11.5% at ff_cold.
+     - ``whole`` prints ``cal_shift_pct`` at every corner. The f0 row is open.
