@@ -106,5 +106,5 @@ Cases from the second review
    * - S3
      - The inverting buffer nearly cuts off at the calibration amplitude, so the small-signal f0 lands about 6% high.
      - serious
-     - Open. In the ``swing`` bench at ff_cold, twice the buffer current took 2.7 degrees off the 16 degrees of large-signal lag shift, and a pair three times narrower took 12 degrees off, so the OTA's compression (R5) dominates. No fixed code correction fits, since the shift runs from 0.1% at ff_hot to 11.5% at ff_cold.
+     - Open. Two exploratory runs of the linear-resistor loop of the ``swing`` bench at ff_cold, with edited copies of the cells that were not kept, took 2.7 of the 14 degrees of large-signal lag shift away with twice the buffer current and 10 degrees with a pair three times narrower, so the OTA's compression (R5) dominates. No fixed code correction fits, since the shift runs from 0.1% at ff_hot to 11.5% at ff_cold.
      - ``whole`` prints ``cal_shift_pct`` at every corner. The f0 row is open.
