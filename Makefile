@@ -1,6 +1,6 @@
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: all whole test measure-tests signoff pending vdiba-op comparator-bench blocks
+.PHONY: all whole test measure-tests signoff pending vdiba-op swing blocks
 
 all: cosim
 
@@ -11,7 +11,7 @@ whole: cosim
 	signoff sim signoff/lowbiq.toml whole --corner tt --samples 0
 
 # TESTS
-test: cosim measure-tests logic-cases logic-reset signoff pending
+test: cosim measure-tests logic-cases logic-reset logic-synth signoff pending
 
 measure-tests:
 	@for test in tests/measure/*.test; do tclsh $$test || exit 1; done
@@ -30,7 +30,7 @@ pending:
 vdiba-op:
 	signoff sim signoff/lowbiq.toml vdiba_op --corner $(CORNERS) --out build/blocks/vdiba_op
 
-comparator-bench:
-	signoff sim signoff/lowbiq.toml comparator --corner $(CORNERS) --out build/blocks/comparator
+swing:
+	signoff sim signoff/lowbiq.toml swing --corner $(CORNERS) --out build/blocks/swing
 
-blocks: vdiba-op comparator-bench tune_dac_corners
+blocks: vdiba-op swing comparator_corners comparator_mismatch tune_dac_corners

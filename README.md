@@ -1,0 +1,56 @@
+# LOWBIQ
+
+LOWBIQ is a self-calibrating 20 MHz, Q = 1 universal biquad on SKY130 at 1.8 V, meant as the anti-alias and channel filter ahead of the ADC in a network PHY's auxiliary receiver. It is the resistorless single-VDIBA filter of "New resistorless tunable voltage-mode universal filter using single VDIBA" (Section 2, Fig. 3): one voltage differencing inverting buffered amplifier, two 4.8 pF MIM capacitors and an nfet_01v8_lvt in triode as the resistor. A 6-bit res_high_po string DAC sets the resistor's gate, and a StrongARM comparator and a SystemVerilog successive-approximation controller trim f0 against a phase-locked 20 MHz sine after reset.
+
+```
+  vin1 --||C1--+ out ---------------------+-------------------> vout
+  vin2 -> vn   |                          +-> comparator <-- vcm (through 0.6 kOhm and 4.8 pF)
+  out  -> vp --+ OTA -> z --+-- buffer(-1) -> wn -- vcr -- out         | cmp
+  vin3 --||C2---------------+                       | vc               v
+        ibias -> bias -> tail, buffer gate    bootstrap and bridge <-- tune_dac <-- code[5:0] <-- lowbiq_cal
+```
+
+| Response | vin1 | vin2 | vin3 |
+|---|---|---|---|
+| Low-pass | ground | signal | ground |
+| Band-pass (inverting) | ground | vcm | signal |
+| High-pass | signal | vcm | ground |
+| Band-reject | signal | signal | ground |
+| All-pass | signal | signal | signal |
+
+vin2 is a gate and sits at vcm. vin1 and vin3 drive 4.8 pF directly and need a low-impedance source (the benches use 50 Ohm).
+
+## Results
+
+Every figure below is from the schematic, with kit devices, junction areas and estimated wire loads, at the five corners of the locked limits (tt at 1.8 V and 27 C, ss at 1.71 V with high R and C at -40 C and 85 C, ff at 1.89 V with low R and C at -40 C and 85 C). None is from an extracted layout yet, because the core is not drawn. The run that made them is `signoff run signoff/lowbiq.toml`, as `make test` calls it.
+
+RESULTS_TABLE
+
+Rows marked open are listed with their reasons in `signoff/pending`, which `make test` prints at its end.
+
+## Running
+
+The project needs `signoff`, the sign-off command installed on the chip machine (it is not part of this tree), together with ngspice 45, Verilator, Icarus Verilog, Yosys and Tcl. `signoff` judges what the benches print against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+| Command | What it runs |
+|---|---|
+| `make whole` | the main job: the whole circuit at tt from reset, calibration through d_cosim, then AC, noise and THD at the found code |
+| `make test` | the tests: the measurement scripts' tests, the controller's Icarus cases and reset test, a synthesis read, then `signoff run` on each configuration in `signoff/` and the pending list |
+| `make blocks` | the block benches at every corner: VDIBA operating point, large-signal swing, comparator (also with 10 mismatch samples) and tune DAC |
+
+TIMINGS
+
+## Tree
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one block a file: `vdiba`, `bias`, `tune_dac` (typed out by `tune_dac.tcl`), `comparator`, `lowbiq_core`, `lowbiq` |
+| `rtl/` | `lowbiq_cal.sv` and its d_cosim wrapper |
+| `benches/` | ngspice decks for the locked rows (`whole`, `span`, `loop`, `startup`) and the block benches, with the Tcl measurements they use |
+| `signoff/` | `lowbiq.toml`, the locked `lowbiq.limits.toml` copied from the specification's lock, and `pending` |
+| `tests/` | tests of the measurement scripts, the controller's Icarus benches, and the inputs they read |
+| `doc/` | the design review table and one note a design failure |
+
+## Departures from the specification's device list
+
+The plan's review moved the OTA's input pair to nfet_01v8_lvt (tail headroom at ss_cold) and its mirror to pfet_01v8_lvt (so that it matches the buffer's pfet_01v8_lvt devices and `z` rests at the mirror's diode voltage). The DAC's switch tree uses pfets alone, because every tap sits between about 1.34 V and vdd, where an nfet with its gate at vdd stays off.
