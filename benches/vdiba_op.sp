@@ -22,11 +22,17 @@ rin2 vcmi vin2 50
 op
 let offset = 1000*(v(out) - v(vin2))
 let zdia = 1000*(v(z) - v(xv.dia))
-let tail = v(xv.tail)
+let tail = min(v(xv.tail), v(xv.tail_b))
 let gate = v(vb5)
 let buffer = 1e6*@m.xv.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
-let tail_current = 1e6*@m.xv.xm7.msky130_fd_pr__nfet_01v8[id]
-let gm = 1e6*@m.xv.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let tail_current = 1e6*(@m.xv.xm7.msky130_fd_pr__nfet_01v8[id] + @m.xv.xm7b.msky130_fd_pr__nfet_01v8[id])
+* DOUBLET GM
+* each pair gives 2 ga gb / (ga + gb) into the mirror, and the two pairs add
+let ga = @m.xv.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gb = @m.xv.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gc = @m.xv.xm1b.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gd = @m.xv.xm2b.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm = 1e6*(2*ga*gb/(ga + gb) + 2*gc*gd/(gc + gd))
 echo "ota_offset_mv = $&offset"
 echo "z_minus_diode_mv = $&zdia"
 echo "tail_v = $&tail"

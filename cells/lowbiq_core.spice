@@ -10,8 +10,9 @@ XC1 out vin1 sky130_fd_pr__cap_mim_m3_1 w=48.85 l=48.85
 XC2 z vin3 sky130_fd_pr__cap_mim_m3_1 w=48.85 l=48.85
 
 * TRIODE RESISTOR
-* body is an isolated p-well on vcm; W/L 17.4 gives about 1.46 kOhm at Veff 0.14 V, the tt setting for 20 MHz
-XMR wn vc out vcm sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.5 nf=2 ad=1.26 as=2.52 pd=9.98 ps=19.96
+* body is an isolated p-well on vcm; W/L 28 centres the span on the doublet's gm, so that code 0 stays
+* under 16 MHz at ff_cold and code 63 over 24 MHz at ss_hot
+XMR wn vc out vcm sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 
 * GATE FEED
 * 200 kOhm with 0.85 pF on vc puts the bootstrap corner near 1 MHz, 14 dB below the 5 MHz THD tone
