@@ -12,7 +12,7 @@ bibias vdd ibias i=20u*(temper+273.15)/300.15
 * DUT WITH THE FILTER LOOP CLOSED THROUGH A VCR AT ITS 20 MHZ GATE VOLTAGE
 xbias ibias vcm vb5 vdd 0 bias
 xv out vin2 z wn ibias vb5 vdd 0 vdiba
-xvcr wn vc out vcm sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xvcr wn vc out vcm sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 vvc vc vcm 0.63
 xc1 out 0 sky130_fd_pr__cap_mim_m3_1 w=49 l=49
 xc2 z 0 sky130_fd_pr__cap_mim_m3_1 w=49 l=49

@@ -2,15 +2,16 @@
 
 # DESIGN POINT AT TT
 # Gate voltages above vcm + Vt, with Vt by linear extrapolation of the triode conductance
-set vbot_veff  -0.0156  ;# two diode replicas at the string current
+set vbot_veff  -0.0404  ;# two diode replicas at the string current
 set top_veff    0.3686  ;# vdd - vcm - Vt, the top tap is vdd itself
 set code0_g     155e-6  ;# keeps code 0 below 16 MHz at ff_cold with low C
 set total_ohm   38000.0 ;# about 10 uA from vdd - vbot
 set codes 64
 
-# Channel conductance of the vcr device at tt, fitted within 0.8% from -60 to 400 mV:
+# Channel conductance of the vcr device at tt, fitted within 0.8% from -60 to 400 mV on an 8.7 um
+# copy and scaled to 14 um:
 # g = slope * knee * ln(1 + exp((veff - shift) / knee))
-set slope 4.719e-3
+set slope 7.594e-3
 set knee  0.045
 set shift 0.006
 

@@ -1,8 +1,11 @@
 // Successive-approximation f0 calibration for the LOWBIQ biquad.
 `timescale 1ns / 1ps
 
+// The calibration tone runs the VDIBA at large signal, where its gm has compressed, so the code found
+// puts the small-signal f0 0 to 6% high. The string is geometric, so taking one code off lowers f0 by
+// the same 1.6% at every corner.
 module lowbiq_cal #(
-  parameter int signed CORRECTION = 0
+  parameter int signed CORRECTION = 1
 ) (
   input  logic       clk, rst_n, cal_en, cmp,
   input  logic [5:0] trim,

@@ -33,7 +33,8 @@ module lowbiq_cal_tb;
   always @(bench_clk)
     dut_clk <= #(skew_ns) bench_clk;
 
-  lowbiq_cal dut (
+  // The search alone, so that the found code compares with the model's ideal code
+  lowbiq_cal #(.CORRECTION(0)) dut (
     .clk(dut_clk), .rst_n, .cal_en, .cmp, .trim, .code,
     .cmp_en, .vc_bridge, .boot_park, .cal_done, .cal_err);
 
