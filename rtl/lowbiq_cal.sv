@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 
 // The calibration tone runs the VDIBA at large signal, where its gm has compressed, so the code found
-// puts the small-signal f0 0 to 6% high. The string is geometric, so taking one code off lowers f0 by
-// the same 1.6% at every corner.
+// puts the small-signal f0 up to 5% high at the cold corners. The string is geometric, so taking one
+// code off lowers f0 by about 1.6% at every corner.
 module lowbiq_cal #(
   parameter int signed CORRECTION = 1
 ) (
