@@ -19,37 +19,37 @@ Findings on the plan
      - The vcr's even harmonic puts 8 to 14 mV on ``out`` at both decision edges, a dead band of 4 to 7% of f0.
      - fatal
      - Gate bootstrap from ``out`` and ``wn`` to ``vc``, with the DAC feeding ``vc`` through 200 kOhm bridged only while a code settles.
-     - ``whole`` prints ``decision_mean_mv`` at every corner. It is 5.5 to 10.4 mV with the bootstrap, so the dead band is still several percent wide. The f0 rows.
+     - ``whole`` prints ``decision_mean_mv`` at every corner. With the bootstrap it is 3.7 to 8.2 mV over the corners and 0.8 to 9.1 mV over the ten mismatch samples, so the dead band is still several percent wide. It sets the spread of the f0 mismatch row, which is open.
    * - R2
      - Rectification in the vcr moves the calibration point by about 3%.
      - serious
      - The same bootstrap.
-     - ``whole`` prints ``cal_shift_pct``, the large-signal against small-signal f0 difference. The ``swing`` bench runs the filter loop with the vcr and with a linear resistor side by side: at ff_cold the lag at 20 MHz grows from 88 to 101 degrees with the vcr and from 89 to 105 degrees with the resistor between 10 and 100 mV, so the shift comes from the VDIBA (see R5).
+     - ``whole`` prints ``cal_shift_pct``, the large-signal against small-signal f0 difference. The ``swing`` bench runs the filter loop with the vcr and with a linear resistor side by side: at ff_cold the lag at 20 MHz grows from 88 to 95 degrees with the vcr and from 88 to 98 degrees with the resistor between 10 and 100 mV, so the shift comes from the VDIBA (see R5).
    * - R3
      - Veff at 20 MHz does not cancel over corners, so code 63 misses 24 MHz at slow-hot and code 0 misses 16 MHz at fast-cold.
      - fatal
      - Five corners, a geometric string in channel conductance and a bottom tap near Vt.
-     - ``span`` at five corners. span_low is open at ff_cold (16.1 MHz against 16).
+     - ``span`` at five corners. Code 0 gives 14.6 MHz at ff_cold and code 63 gives 25.1 MHz at ss_hot.
    * - R4
      - An nfet_01v8 pair leaves no tail headroom at ss_cold.
      - fatal
      - nfet_01v8_lvt pair.
-     - ``vdiba_op`` prints ``tail_v``: 0.144 V at ss_cold, 0.21 V at tt. The q row.
+     - ``vdiba_op`` prints ``tail_v``, the lower of the two tails: 0.20 V at ss_cold, 0.27 V at tt. The q row.
    * - R5
      - gm compression at 141 mV differential makes the small-signal f0 land high.
      - serious
-     - Measured, not yet fixed. The pair runs near weak inversion (gm/Id about 12) and compresses far more than the plan's 3%, worst at -40 C.
-     - ``whole`` prints ``cal_shift_pct``: 5.2% at tt, 10.6% at ss_cold and 11.5% at ff_cold. The f0 row is open at both cold corners.
+     - The single pair ran near weak inversion and compressed far more than the plan's 3%, worst at -40 C. The input stage is now a doublet of two crossed lvt pairs with 7:1 widths, which flattens gm over the calibration swing, and the controller takes one code off the code it finds, about 1.6% of f0 at every corner.
+     - ``whole`` prints ``cal_shift_pct``: 1.3% at tt, 5.1% at ss_cold, 3.3% at ff_cold and -1.6% at ff_hot, against 10.6% and 11.5% at the cold corners with the single pair. The f0 row holds 19.5 to 20.9 MHz over the five corners. ``swing`` at five corners.
    * - R6
      - A pfet_01v8 buffer's M5 cannot be biased at ss_cold.
      - fatal
      - M5 and M6 matched pfet_01v8_lvt in their own n-wells, M5's gate from a replica on vcm sunk by a wide nfet.
-     - ``vdiba_op`` prints ``m5_gate_v`` and ``buffer_ua``: 71 mV and 240 uA at ss_cold, where the sink is near its edge.
+     - ``vdiba_op`` prints ``m5_gate_v`` and ``buffer_ua``: 71 mV and 200 uA at ss_cold, where the sink is near its edge.
    * - R7
      - Unequal mirror drains give 4 to 8 mV of OTA offset.
      - serious
-     - M3 and M4 pfet_01v8_lvt at M6's current density.
-     - ``vdiba_op`` prints ``ota_offset_mv`` (0.4 mV or less) and ``z_minus_diode_mv`` (9.6 mV or less).
+     - M3 and M4 pfet_01v8_lvt at L = 1 um, sized for M6's |Vgs| at half the tail.
+     - ``vdiba_op`` prints ``ota_offset_mv`` (0.55 mV or less) and ``z_minus_diode_mv`` (16.5 mV or less). With ten mismatch samples at tt the offset's sigma is 2.6 mV (``signoff sim signoff/lowbiq.toml vdiba_op --corner tt --samples 10``).
    * - R8
      - A clock gate before the comparator delays its aperture by up to 200 ps.
      - serious
@@ -78,8 +78,8 @@ Findings on the plan
    * - R13
      - A buffer sized for 150 Ohm loads ``z`` so much that Q falls.
      - minor
-     - Rout about 350 Ohm with M5 and M6 at 108 um.
-     - q row: 0.86 to 1.01 over the corners.
+     - M5 and M6 at 90 um and 300 uA, a lighter load on ``z`` than a 150 Ohm buffer.
+     - q row: 0.89 to 1.10 over the corners.
 
 Cases from the second review
 ----------------------------
@@ -106,5 +106,5 @@ Cases from the second review
    * - S3
      - The inverting buffer nearly cuts off at the calibration amplitude, so the small-signal f0 lands about 6% high.
      - serious
-     - Open. Two exploratory runs of the linear-resistor loop of the ``swing`` bench at ff_cold, with edited copies of the cells that were not kept, took 2.7 of the 14 degrees of large-signal lag shift away with twice the buffer current and 10 degrees with a pair three times narrower, so the OTA's compression (R5) dominates. No fixed code correction fits, since the shift runs from 0.1% at ff_hot to 11.5% at ff_cold.
-     - ``whole`` prints ``cal_shift_pct`` at every corner. The f0 row is open.
+     - Two exploratory runs of the linear-resistor loop of the ``swing`` bench at ff_cold, with edited copies of the cells that were not kept, took 2.7 of the 14 degrees of large-signal lag shift away with twice the buffer current and 10 degrees with a pair three times narrower, so the OTA's compression (R5) dominates. The doublet of R5 cut the shift to -1.6 to 5.1% over the corners, narrow enough for the one-code correction to centre it. The buffer carries 300 uA.
+     - ``whole`` prints ``cal_shift_pct`` at every corner. The f0 row is met at all five.

@@ -24,7 +24,26 @@ vin2 is a gate and sits at vcm. vin1 and vin3 drive 4.8 pF directly and need a l
 
 Every figure below is from the schematic, with kit devices, junction areas and estimated wire loads, at the five corners of the locked limits (tt at 1.8 V and 27 C, ss at 1.71 V with high R and C at -40 C and 85 C, ff at 1.89 V with low R and C at -40 C and 85 C). None is from an extracted layout yet, because the core is not drawn. The run that made them is `signoff run signoff/lowbiq.toml`, as `make test` calls it.
 
-RESULTS_TABLE
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| function_tt, low-pass lag at 20 MHz after calibration | 80 to 100 deg at tt | 94.3 deg | tt | met |
+| function, the same over corners | 80 to 100 deg | 87.3 to 94.3 deg | ff_hot, tt | met |
+| f0 after calibration | 19 to 21 MHz | 19.54 to 20.86 MHz | tt, ff_cold | met |
+| f0 with mismatch, ten fixed samples | 19 to 21 MHz | 18.94 to 20.74 MHz, one sample outside | tt | open |
+| f0 at code 0 (span_low) | 16 MHz at most | 14.59 MHz | ff_cold | met |
+| f0 at code 63 (span_high) | 24 MHz at least | 25.10 MHz | ss_hot | met |
+| Q | 0.75 to 1.33 | 0.89 to 1.10 | ss_cold, ff_hot | met |
+| THD at 5 MHz | -30 dBc at most | -40.9 dBc | ff_cold | met |
+| output noise | 250 uV at most | 143 uV | ff_hot | met |
+| calibration time | 2 us at most | 1.72 us | all | met |
+| total power | 1.3 mW at most, tt | 1.23 mW | tt | met |
+| loop phase margin (stability) | 40 deg at least | 48.5 deg | ff_hot | met |
+| start-up | 1 us at most | 0.079 us | ss_cold | met |
+| notch depth (stretch) | 30 dB at least | 16.7 dB | ff_hot | missed, does not gate |
+| f0 tight (stretch) | 19.4 to 20.6 MHz | 20.86 MHz | ff_cold | missed, does not gate |
+| model f0, logic bench, reset test, setup and hold slack, routing | | | | not built yet |
+
+The f0 mismatch row stays open after three recorded attempts. Its cause is the dead band of the decision pairs, which the even harmonic at the decision edges and the OTA and comparator offsets set together (Design review, Findings on the plan, R1 and R5).
 
 Rows marked open are listed with their reasons in `signoff/pending`, which `make test` prints at its end.
 
@@ -49,8 +68,8 @@ TIMINGS
 | `benches/` | ngspice decks for the locked rows (`whole`, `span`, `loop`, `startup`) and the block benches, with the Tcl measurements they use |
 | `signoff/` | `lowbiq.toml`, the locked `lowbiq.limits.toml` copied from the specification's lock, and `pending` |
 | `tests/` | tests of the measurement scripts, the controller's Icarus benches, and the inputs they read |
-| `doc/` | the design review table and one note a design failure |
+| `doc/` | the design review table and one note for each design failure |
 
 ## Departures from the specification's device list
 
-The plan's review moved the OTA's input pair to nfet_01v8_lvt (tail headroom at ss_cold) and its mirror to pfet_01v8_lvt (so that it matches the buffer's pfet_01v8_lvt devices and `z` rests at the mirror's diode voltage). The DAC's switch tree uses pfets alone, because every tap sits between about 1.34 V and vdd, where an nfet with its gate at vdd stays off.
+The plan's review moved the OTA's input pair to nfet_01v8_lvt (tail headroom at ss_cold) and its mirror to pfet_01v8_lvt (so that `z` rests at the mirror's diode voltage with the buffer's pfet_01v8_lvt devices). The input stage is a multi-tanh doublet of two such pairs on separate tails rather than one pair, because a single pair compressed gm at the calibration swing and left f0 up to 13% high at the cold corners (Design review, Findings on the plan, R5). The DAC's switch tree uses pfets alone, because every tap sits between about 1.34 V and vdd, where an nfet with its gate at vdd stays off.
