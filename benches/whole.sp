@@ -118,8 +118,8 @@ echo "power_analog_mw = $&power_analog_mw"
 echo "power_mw = $&power_mw"
 
 * WAVEFORMS FOR THE PHASE AND DECISION MEASUREMENTS
-linearize v(vin2) v(out) v(vcm) v(clk) v(cmp_en)
-wrdata whole_calibration.txt v(vin2) v(out) v(vcm) v(clk) v(cmp_en)
+linearize v(vin2) v(out) v(vcm) v(clk) v(cmp_en) v(xdut.xcore.vc) v(xdut.vdac)
+wrdata whole_calibration.txt v(vin2) v(out) v(vcm) v(clk) v(cmp_en) v(xdut.xcore.vc) v(xdut.vdac)
 setplot tran1
 
 * HOLD THE FOUND CODE

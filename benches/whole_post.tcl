@@ -50,6 +50,15 @@ foreach edge [lrange $decisions end-5 end] {
 puts [format "decision_mean_mv = %.3f" [expr {1e3*$sum/6}]]
 puts "decision_edges = [llength $decisions]"
 
+# VC AGAINST THE DAC AT THE DECISION EDGES
+# Charge left on the bootstrap capacitors when the bridge opens moves vc off the trial code's voltage.
+# Edges half a period apart cancel the signal that the bootstrap adds.
+set sum 0.0
+foreach edge [lrange $decisions end-5 end] {
+    set sum [expr {$sum + [tone::at $times [dict get $calibration v(xdut.xcore.vc)] $edge] - [tone::at $times [dict get $calibration v(xdut.vdac)] $edge]}]
+}
+puts [format "vc_decision_mv = %.3f" [expr {1e3*$sum/6}]]
+
 # LOW-PASS THD AT 5 MHZ
 # The last two periods of the 50 mV tone
 set distortion [tone::read_columns [file join $folder whole_distortion.txt]]

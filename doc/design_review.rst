@@ -97,14 +97,14 @@ Cases from the second review
      - At code 100000 a lag of 110 degrees reads 0,0,1,1 and a lag of 70 degrees reads 0,1,1,0, the same repeating pattern, so a fixed choice takes the peaks for decision edges at one extreme corner.
      - fatal
      - Acquisition runs at code 111111, where f0 is above 20 MHz at every corner. The first edge reading 1 after one reading 0 is the first decision edge. The span_high row guards the premise; a narrower input pair that lowered the top of the span to 19.9 MHz at ss_hot made acquisition fail there (``cal_err`` = 1).
-     - ``make logic-cases`` with f0 at code 100000 of 15 and 25 MHz. ``whole`` prints ``cal_err`` at every corner.
+     - ``make logic-cases`` with f0 at code 100000 of 15 and 25 MHz. The project's ``acquisition`` row holds ``cal_err`` of ``whole`` at 0 at every corner.
    * - S2
      - Opening the vc bridge at a signal peak leaves the bootstrap capacitors' charge 40 mV or more off, about 6% of f0 during the decisions.
      - serious
      - The capacitors' signal plates sit at vcm while the bridge is closed and return to ``out`` and ``wn`` one clock after it opens (``boot_park``).
-     - ``whole``: the f0 rows and ``decision_mean_mv``. ``make logic-cases`` checks the ``boot_park`` timing.
+     - ``whole`` prints ``vc_decision_mv``, vc against the trial code's DAC voltage at the decision edges, and the project's ``bootstrap_charge`` row holds it within 5 mV. It is -3.3 mV at ss_cold, where it lowers the Veff of about 0.11 V by 3% during the decisions, and -2.1 to +0.4 mV at the other corners. ``make logic-cases`` checks the ``boot_park`` timing.
    * - S3
      - The inverting buffer nearly cuts off at the calibration amplitude, so the small-signal f0 lands about 6% high.
      - serious
      - Two exploratory runs of the linear-resistor loop of the ``swing`` bench at ff_cold, with edited copies of the cells that were not kept, took 2.7 of the 14 degrees of large-signal lag shift away with twice the buffer current and 10 degrees with a pair three times narrower, so the OTA's compression (R5) dominates. The doublet of R5 cut the shift to -1.6 to 5.1% over the corners, narrow enough for the one-code correction to centre it. The buffer carries 300 uA.
-     - ``whole`` prints ``cal_shift_pct`` at every corner. The f0 row is met at all five.
+     - ``whole`` prints ``cal_shift_pct`` at every corner, and the project's ``cal_shift`` row holds it between -3.4% and 6.6%, the band the f0 limit leaves once one code is taken off. The f0 row is met at all five corners.

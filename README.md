@@ -42,6 +42,9 @@ Every figure below is from the schematic, with kit devices, junction areas and e
 | notch depth (stretch) | 30 dB at least | 16.7 dB | ff_hot | missed, does not gate |
 | f0 tight (stretch) | 19.4 to 20.6 MHz | 20.86 MHz | ff_cold | missed, does not gate |
 | model f0, logic bench, reset test, setup and hold slack, routing | | | | not built yet |
+| acquisition (our own row), `cal_err` after calibration | 0 | 0 | all | met |
+| bootstrap_charge (our own row), vc against the DAC at the decision edges | -5 to 5 mV | -3.3 to 0.4 mV | ss_cold, ff_cold | met |
+| cal_shift (our own row), large against small-signal f0 | -3.4 to 6.6% | -1.6 to 5.1% | ff_hot, ss_cold | met |
 
 The f0 mismatch row stays open after three recorded attempts. Its cause is the dead band of the decision pairs, which the even harmonic at the decision edges and the OTA and comparator offsets set together (Design review, Findings on the plan, R1 and R5).
 
