@@ -60,7 +60,7 @@ The project needs `signoff`, the sign-off command installed on the chip machine 
 | `make test` | the tests: the measurement scripts' tests, the controller's Icarus cases and reset test, a synthesis read, then `signoff run` on each configuration in `signoff/` and the pending list |
 | `make blocks` | the block benches at every corner: VDIBA operating point, large-signal swing, comparator (also with 10 mismatch samples) and tune DAC |
 
-One `whole` run at tt takes 56 s of wall time on one core (`signoff sim signoff/lowbiq.toml whole --corner tt`, timed with `/usr/bin/time`). The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took 3 min 10 s on the machine's 8 cores, about 2 min 35 s of it in `signoff run`.
+One `whole` run at tt takes 56 s of wall time on one core (`signoff sim signoff/lowbiq.toml whole --corner tt`, timed with `/usr/bin/time`). The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took 2 min 42 s on the machine's 8 cores, 2 min 28 s of it in the spec check of `signoff run`.
 
 ## Tree
 
