@@ -43,21 +43,21 @@ for {set i 1} {$i < [llength $edges] - 1} {incr i} {
 if {[llength $decisions] < 6} {
     error "[llength $decisions] decision edges found, fewer than one trial"
 }
-set sum 0.0
-foreach edge [lrange $decisions end-5 end] {
-    set sum [expr {$sum + [tone::at $times [dict get $calibration v(out)] $edge] - [tone::at $times [dict get $calibration v(vcm)] $edge]}]
+proc decision_mean_mv {calibration decisions upper lower} {
+    set times [dict get $calibration time]
+    set sum 0.0
+    foreach edge [lrange $decisions end-5 end] {
+        set sum [expr {$sum + [tone::at $times [dict get $calibration $upper] $edge] - [tone::at $times [dict get $calibration $lower] $edge]}]
+    }
+    return [expr {1e3*$sum/6}]
 }
-puts [format "decision_mean_mv = %.3f" [expr {1e3*$sum/6}]]
+puts [format "decision_mean_mv = %.3f" [decision_mean_mv $calibration $decisions v(out) v(vcm)]]
 puts "decision_edges = [llength $decisions]"
 
 # VC AGAINST THE DAC AT THE DECISION EDGES
 # Charge left on the bootstrap capacitors when the bridge opens moves vc off the trial code's voltage.
 # Edges half a period apart cancel the signal that the bootstrap adds.
-set sum 0.0
-foreach edge [lrange $decisions end-5 end] {
-    set sum [expr {$sum + [tone::at $times [dict get $calibration v(xdut.xcore.vc)] $edge] - [tone::at $times [dict get $calibration v(xdut.vdac)] $edge]}]
-}
-puts [format "vc_decision_mv = %.3f" [expr {1e3*$sum/6}]]
+puts [format "vc_decision_mv = %.3f" [decision_mean_mv $calibration $decisions v(xdut.xcore.vc) v(xdut.vdac)]]
 
 # LOW-PASS THD AT 5 MHZ
 # The last two periods of the 50 mV tone
