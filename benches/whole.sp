@@ -87,7 +87,8 @@ set wr_vecnames
 option numdgt=8
 
 * CALIBRATION FROM RESET
-tran 100p 2.0u 0 250p
+* 2.15 us leaves room for the power window after cal_done with reset released up to 125 ns
+tran 100p 2.15u 0 250p
 let supply = v(vdd)[0]
 let half = supply/2
 set half = "$&half"
@@ -109,9 +110,11 @@ echo "cal_err = $&err_found"
 
 * POWER AFTER CALIBRATION
 * the controller's own logic is not simulated here, so the 40 uA of the power budget stands in for it
+* the supply current follows the tone, so the window spans four whole tone periods from cal_done + 100 ns
 let after = done_at + 100n
-meas tran analog_ua avg i(vdd) from=$&after to=2.0u
-meas tran cells_ua avg i(vddd) from=$&after to=2.0u
+let until = after + 200n
+meas tran analog_ua avg i(vdd) from=$&after to=$&until
+meas tran cells_ua avg i(vddd) from=$&after to=$&until
 let power_mw = (-analog_ua - cells_ua + 40u)*supply*1e3
 let power_analog_mw = -analog_ua*supply*1e3
 echo "power_analog_mw = $&power_analog_mw"
@@ -191,9 +194,17 @@ echo "noise_uv = $&noise_uv"
 
 * DISTORTION AT 5 MHZ, 50 MV
 alter vin2 acmag = 0
-alter @vin2[sin] = [ 0 0.05 5meg 0 ]
-save v(out)
-tran 100p 600n 0 250p
+alter @vin2[sin] = [ 0 0.05 5meg 100n ]
+save v(out) i(vdd) i(vddd)
+tran 100p 700n 0 250p
+
+* IDLE POWER
+* the 5 MHz tone starts at 100 ns, so the four clock periods before it carry no signal
+meas tran idle_analog_ua avg i(vdd) from=50n to=100n
+meas tran idle_cells_ua avg i(vddd) from=50n to=100n
+let power_idle_mw = (-idle_analog_ua - idle_cells_ua + 40u)*tran1.supply*1e3
+echo "power_idle_mw = $&power_idle_mw"
+
 linearize v(out)
 wrdata whole_distortion.txt v(out)
 .endc
