@@ -33,12 +33,13 @@ xclkbuf clksrc 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 * CONTROL PINS
 vrst rst_n 0 pwl(0 0 {release} 0 {release+100p} {vdd})
 vcalen cal_en 0 {vdd}
-vtrim5 trim5 0 0
-vtrim4 trim4 0 0
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+* trim and the hold below carry a PWL so that the THD transient can give them edges
+vtrim5 trim5 0 pwl(0 0 1 0)
+vtrim4 trim4 0 pwl(0 0 1 0)
+vtrim3 trim3 0 pwl(0 0 1 0)
+vtrim2 trim2 0 pwl(0 0 1 0)
+vtrim1 trim1 0 pwl(0 0 1 0)
+vtrim0 trim0 0 pwl(0 0 1 0)
 
 * CONTROLLER
 * bit order is most significant first in both vectors; the other order swaps clock and reset silently
@@ -50,16 +51,22 @@ adac [dc5 dc4 dc3 dc2 dc1 dc0 dcmpen dbridge dpark ddone derr] [code5 code4 code
 .model controller d_cosim simulation="$ROOT/build/cosim/lowbiq_cal_cosim.so"
 
 * CODE HOLD
-* d_cosim is not evaluated in an operating point, where its outputs read low. For the analyses after
-* calibration the bench holds the found code on the output cells' inputs, and the last transient shows
-* that the controller itself returns trim on code.
-vhold hold 0 0
-bh5 lc5 0 v = v(hold) > 0.5 ? v(trim5) : v(code5)
-bh4 lc4 0 v = v(hold) > 0.5 ? v(trim4) : v(code4)
-bh3 lc3 0 v = v(hold) > 0.5 ? v(trim3) : v(code3)
-bh2 lc2 0 v = v(hold) > 0.5 ? v(trim2) : v(code2)
-bh1 lc1 0 v = v(hold) > 0.5 ? v(trim1) : v(code1)
-bh0 lc0 0 v = v(hold) > 0.5 ? v(trim0) : v(code0)
+* d_cosim is not evaluated in an operating point, where its outputs read low. The operating points
+* after calibration hold the found code at the output cells' inputs, and the THD transient releases
+* the hold 5 ns in, after which the code comes from trim through the controller.
+vhold hold 0 dc 0 pwl(0 0 1 0)
+vheld5 held5 0 0
+vheld4 held4 0 0
+vheld3 held3 0 0
+vheld2 held2 0 0
+vheld1 held1 0 0
+vheld0 held0 0 0
+bh5 lc5 0 v = v(hold) > 0.5 ? v(held5) : v(code5)
+bh4 lc4 0 v = v(hold) > 0.5 ? v(held4) : v(code4)
+bh3 lc3 0 v = v(hold) > 0.5 ? v(held3) : v(code3)
+bh2 lc2 0 v = v(hold) > 0.5 ? v(held2) : v(code2)
+bh1 lc1 0 v = v(hold) > 0.5 ? v(held1) : v(code1)
+bh0 lc0 0 v = v(hold) > 0.5 ? v(held0) : v(code0)
 
 * CONTROLLER OUTPUT CELLS
 xb5 lc5 0 0 vddd vddd c5 sky130_fd_sc_hd__buf_2
@@ -126,24 +133,23 @@ wrdata whole_calibration.txt v(vin2) v(out) v(vcm) v(clk) v(cmp_en) v(xdut.xcore
 setplot tran1
 
 * HOLD THE FOUND CODE
-* cal_en low puts trim on code without a clock, so the new operating point keeps the found code
+* cal_en low puts trim on code without a clock. d_cosim does not run in these operating points,
+* so trim is set only for the THD transient below.
 alter vcalen dc = 0
 alter vhold dc = 1
 let t = b5*supply
-alter vtrim5 dc = $&t
+alter vheld5 dc = $&t
 let t = b4*supply
-alter vtrim4 dc = $&t
+alter vheld4 dc = $&t
 let t = b3*supply
-alter vtrim3 dc = $&t
+alter vheld3 dc = $&t
 let t = b2*supply
-alter vtrim2 dc = $&t
+alter vheld2 dc = $&t
 let t = b1*supply
-alter vtrim1 dc = $&t
+alter vheld1 dc = $&t
 let t = b0*supply
-alter vtrim0 dc = $&t
+alter vheld0 dc = $&t
 op
-let code_ac = 32*(v(c5) gt $half) + 16*(v(c4) gt $half) + 8*(v(c3) gt $half) + 4*(v(c2) gt $half) + 2*(v(c1) gt $half) + (v(c0) gt $half)
-echo "code_ac = $&code_ac"
 print v(xdut.vdac) v(xdut.xcore.vc) v(vcm)
 
 * LOW-PASS
@@ -192,11 +198,43 @@ noise v(out) vin2 dec 20 10k 100meg
 let noise_uv = onoise_total*1e6
 echo "noise_uv = $&noise_uv"
 
-* DISTORTION AT 5 MHZ, 50 MV
+* DISTORTION AT 5 MHZ, 50 MV, THROUGH THE CONTROLLER
+* The hold releases at 5 ns. The co-simulation reports an output bit only when it changes, and keeps
+* the last bits it reported from one analysis to the next while ngspice starts them low again, so trim
+* begins at the complement of the found code and steps to it at 1 ns, which makes every bit report.
+setplot tran1
 alter vin2 acmag = 0
 alter @vin2[sin] = [ 0 0.05 5meg 100n ]
-save v(out) i(vdd) i(vddd)
+alter @vhold[pwl] = [ 0 1 5n 1 5.1n 0 ]
+let t = b5*supply
+let u = supply - t
+alter @vtrim5[pwl] = [ 0 $&u 1n $&u 1.1n $&t ]
+let t = b4*supply
+let u = supply - t
+alter @vtrim4[pwl] = [ 0 $&u 1n $&u 1.1n $&t ]
+let t = b3*supply
+let u = supply - t
+alter @vtrim3[pwl] = [ 0 $&u 1n $&u 1.1n $&t ]
+let t = b2*supply
+let u = supply - t
+alter @vtrim2[pwl] = [ 0 $&u 1n $&u 1.1n $&t ]
+let t = b1*supply
+let u = supply - t
+alter @vtrim1[pwl] = [ 0 $&u 1n $&u 1.1n $&t ]
+let t = b0*supply
+let u = supply - t
+alter @vtrim0[pwl] = [ 0 $&u 1n $&u 1.1n $&t ]
+save v(out) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd) i(vddd)
 tran 100p 700n 0 250p
+
+* CODE AT THE OUTPUT CELLS
+* from just after the hold releases to the end
+let code_cells = 32*(v(c5) gt $half) + 16*(v(c4) gt $half) + 8*(v(c3) gt $half) + 4*(v(c2) gt $half) + 2*(v(c1) gt $half) + (v(c0) gt $half)
+meas tran code_thd_min min code_cells from=6n to=700n
+meas tran code_thd_max max code_cells from=6n to=700n
+let last = length(time) - 1
+let code_ac = code_cells[last]
+echo "code_ac = $&code_ac"
 
 * IDLE POWER
 * the 5 MHz tone starts at 100 ns, so the four clock periods before it carry no signal

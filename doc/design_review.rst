@@ -73,8 +73,8 @@ Findings on the plan
    * - R12
      - AC and noise after the transient run at the reset code.
      - minor
-     - ``cal_en`` low puts ``trim`` on ``code`` combinationally. ngspice does not evaluate d_cosim in an operating point, so the bench also holds the found code at the output cells for the analyses.
-     - ``whole`` prints ``code_found`` and ``code_ac``, which agree at every corner. ``make logic-cases``, case ``cal_en low``.
+     - ``cal_en`` low puts ``trim`` on ``code`` combinationally. ngspice does not evaluate d_cosim in an operating point, so the bench holds the found code at the output cells for the operating points after calibration, and releases it 5 ns into the THD transient, which then takes the code through the controller (``doc/notes/cosim_operating_point.md``).
+     - ``whole`` prints ``code_found``, and ``code_thd_min``, ``code_thd_max`` and ``code_ac``, the code at the output cells over and at the end of the unheld THD transient. All are 30 at tt and 45 at ss_cold (``signoff sim signoff/lowbiq.toml whole --corner tt --samples 0``, and with ``--corner ss_cold``). ``make logic-cases``, case ``cal_en low``. ``make cosim-rerun``.
    * - R13
      - A buffer sized for 150 Ohm loads ``z`` so much that Q falls.
      - minor

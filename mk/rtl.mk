@@ -6,7 +6,7 @@ COSIM_LIBRARY := $(COSIM_DIR)/lowbiq_cal_cosim.so
 LOGIC_DIR     := build/logic
 VLNGGEN       := /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: cosim cosim-smoke logic-cases logic-reset logic-synth
+.PHONY: cosim cosim-smoke cosim-rerun logic-cases logic-reset logic-synth
 
 # D_COSIM LIBRARY
 # vlnggen names its library after the first .v argument. These sources are .sv, so it
@@ -23,6 +23,10 @@ $(COSIM_LIBRARY): $(CAL_RTL) $(CAL_COSIM_RTL)
 cosim-smoke: $(COSIM_LIBRARY)
 	ngspice -b tests/cases/cosim_smoke.sp > $(COSIM_DIR)/smoke.log 2>&1; \
 	status=$$?; grep -E '^[a-z_]+ = |^cosim_smoke' $(COSIM_DIR)/smoke.log; exit $$status
+
+cosim-rerun: $(COSIM_LIBRARY)
+	ngspice -b tests/cases/cosim_rerun.sp > $(COSIM_DIR)/rerun.log 2>&1; \
+	status=$$?; grep -E '^[a-z_]+ = |^cosim_rerun' $(COSIM_DIR)/rerun.log; exit $$status
 
 # ICARUS BENCHES
 $(LOGIC_DIR)/lowbiq_cal_tb.vvp: $(CAL_RTL) tests/logic/lowbiq_analog_model.sv tests/logic/lowbiq_cal_tb.sv
