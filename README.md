@@ -59,6 +59,7 @@ The project needs `signoff`, the sign-off command installed on the chip machine 
 | `make whole` | the main job: the whole circuit at tt from reset, calibration through d_cosim, then AC, noise and THD at the found code |
 | `make test` | the tests: the measurement scripts' tests, the controller's Icarus cases and reset test, a synthesis read, then `signoff run` on each configuration in `signoff/` and the pending list |
 | `make blocks` | the block benches at every corner: VDIBA operating point, large-signal swing, comparator (also with 10 mismatch samples) and tune DAC |
+| `make crossings` | every bench once at the six crossings of the specification's ranges and the block benches at the five corners, then `doc/crossings.rst`. `make test` does not run it |
 
 One `whole` run at tt takes 56 s of wall time on one core (`signoff sim signoff/lowbiq.toml whole --corner tt`, timed with `/usr/bin/time`). The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took 2 min 42 s on the machine's 8 cores, 2 min 28 s of it in the spec check of `signoff run`.
 
@@ -69,9 +70,9 @@ One `whole` run at tt takes 56 s of wall time on one core (`signoff sim signoff/
 | `cells/` | one block a file: `vdiba`, `bias`, `tune_dac` (typed out by `tune_dac.tcl`), `comparator`, `lowbiq_core`, `lowbiq` |
 | `rtl/` | `lowbiq_cal.sv` and its d_cosim wrapper |
 | `benches/` | ngspice decks for the locked rows (`whole`, `span`, `loop`, `startup`) and the block benches, with the Tcl measurements they use |
-| `signoff/` | `lowbiq.toml`, the locked `lowbiq.limits.toml` copied from the specification's lock, and `pending` |
+| `signoff/` | `lowbiq.toml`, the locked `lowbiq.limits.toml` copied from the specification's lock, `pending`, and `crossings/lowbiq.toml`, which adds the crossings as corners outside CI's reach |
 | `tests/` | tests of the measurement scripts, the controller's Icarus benches, and the inputs they read |
-| `doc/` | the design review table and one note for each design failure |
+| `doc/` | the design review table, the crossings' table (`crossings.rst`, written by `crossings.tcl`) and one note for each design failure |
 
 ## Departures from the specification's device list
 

@@ -1,0 +1,33 @@
+# Crossings: first run on the doublet VDIBA
+
+We ran every bench once at the six crossings of the specification's ranges with `make crossings`, on the design with the multi-tanh doublet VDIBA. The tables are in `doc/crossings.rst`, and the figures below are from that run (`signoff sim signoff/crossings/lowbiq.toml BENCH --corner CORNER --out build/crossings/BENCH/CORNER`, with `--samples 0` for `whole`).
+
+Apart from the VDIBA's compression at one crossing, every block still does its job at every crossing. The comparator decides within 1.6 ns, the tune DAC is monotonic and settles within 68 ns, calibration acquires the tone's phase (`cal_err` 0) and lands on codes 26 to 38, and the bootstrap charge stays within its row. One crossing misses rows, and three comparator figures sit just outside the range that the corners print.
+
+## Slow transistors, low R and C, cold
+
+`whole` at `ss_low_rc_cold` gives f0 = 21.52 MHz and `cal_shift_pct` = 11.83, so the f0 and cal_shift rows miss. The `swing` bench there shows the cause. From 10 to 100 mV the lag at 20 MHz grows by 10.18 degrees with the vcr and by 10.52 degrees with a linear resistor, against at most 7.37 degrees at the corners (ff_cold). The VDIBA compresses at the calibration swing, as the note on f0 high after calibration at the cold corners describes. We did not mend it here, because the next change to the VDIBA replaces its input stage with one that stays linear at that swing. The crossing is already a corner of `signoff/lowbiq.toml`, so CI holds both rows there.
+
+## Least f0 margin at slow transistors, low R and C, hot
+
+`whole` at `ss_low_rc_hot` gives f0 = 19.02 MHz, 0.1% inside the limit and the lowest f0 of any corner or crossing. The large-signal shift is only 0.17% there, so nothing balances the code that the controller takes off the code it finds (about 1.6% of f0, chosen for the compression at the cold corners). `decision_mean_mv` is 8.83 mV here and 8.75 mV at `ff_hot_low_supply`, against 3.7 to 8.2 mV at the corners, so calibration may stop up to about 4.4% of f0 away from 20 MHz, and here it stopped on the low side.
+
+No row is missed, so we changed nothing. The one-code correction belongs with the VDIBA's compression and should be reviewed together with the new stage. If the rerun after that change misses f0 at `ss_low_rc_hot`, the crossing should become a corner of `signoff/lowbiq.toml` as `ss_low_rc_cold` did.
+
+## Comparator
+
+The clk-to-aperture delay is 378.4 ps at `ss_low_rc_cold` and 378.7 ps at `ss_low_rc_hot`, against at most 376.9 ps at the corners (ss_hot), and 184.2 ps at `ff_high_rc_cold`, against at least 185.0 ps (ff_cold). The bench's phase search resolves about 1 ps (120 degrees of the 20 MHz tone in 14 halvings), and 1.8 ps moves f0 by 0.011% at 0.63% per 100 ps. The table marks these as outside the range because that is the rule, but they need no mend.
+
+The offset without mismatch is 0.58 mV and 0.66 mV at the two slow crossings with low R and C, against 0.24 to 0.32 mV at the corners. The extra 0.34 mV widens the dead band by about 0.17% of f0, and `whole` meets f0 at both crossings with it included. The kickback residue stays between -0.46 and +0.20 mV, inside the corners' -0.76 to +0.32 mV.
+
+## Tune DAC
+
+Every tap is monotonic, code 0 sits 16 to 27 mV above the bottom replica and code 63 at vdd. The conductance steps run from 3.67% (`ss_low_rc_hot`) to 5.76% (`ff_high_rc_cold`), against 3.95% to 5.38% at the corners, so the largest f0 step is 2.8%. The calibrated codes at the crossings stay far from both ends of the string, and the `span` bench still gives 9.98 to 12.31 MHz at code 0 and 27.75 to 32.63 MHz at code 63.
+
+## VDIBA operating point
+
+`vdiba_op` has no resistor or capacitor that sets a DC figure, so the crossings with the passives against the transistors repeat the MOS corners exactly. The two supply crossings fall inside the corners' range. The tail drain sits at 0.277 V and M5's gate at 0.151 V at `ss_cold_high_supply`, and at 0.265 V and 0.344 V at `ff_hot_low_supply`, against 0.199 V and 0.071 V at ss_cold.
+
+## Rerun
+
+`make crossings` reruns every bench and rewrites `doc/crossings.rst`, judging each block against the corners of the same run. The block rules name the figures they read (`tail_v`, `m5_gate_v`, `lag_vcr_shift_deg`, `aperture_ps`, `kick_residue_mv`, `decision_ps` and the DAC's figures) in `doc/crossings.tcl`. A bench that stops printing one of them shows as "no" that figure in the table, and the rule must then name its successor.
