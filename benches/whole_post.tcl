@@ -43,21 +43,44 @@ for {set i 1} {$i < [llength $edges] - 1} {incr i} {
 if {[llength $decisions] < 6} {
     error "[llength $decisions] decision edges found, fewer than one trial"
 }
-proc decision_mean_mv {calibration decisions upper lower} {
+if {[llength $decisions] % 6 != 0} {
+    error "[llength $decisions] decision edges found, not whole trials of six"
+}
+
+# The first pair of a trial fires as the bridge opens or as the bootstrap plates return, before the
+# filter runs with the bootstrap, so only the last two pairs are taken. Each pair's D1 and D2 edges lie
+# half a period apart and cancel the tone.
+set settled [lrange $decisions end-3 end]
+
+proc decision_mean_mv {calibration edges upper lower} {
     set times [dict get $calibration time]
     set sum 0.0
-    foreach edge [lrange $decisions end-5 end] {
+    foreach edge $edges {
         set sum [expr {$sum + [tone::at $times [dict get $calibration $upper] $edge] - [tone::at $times [dict get $calibration $lower] $edge]}]
     }
-    return [expr {1e3*$sum/6}]
+    return [expr {1e3*$sum/[llength $edges]}]
 }
-puts [format "decision_mean_mv = %.3f" [decision_mean_mv $calibration $decisions v(out) v(vcm)]]
+puts [format "decision_mean_mv = %.3f" [decision_mean_mv $calibration $settled v(out) v(vcm)]]
 puts "decision_edges = [llength $decisions]"
 
 # VC AGAINST THE DAC AT THE DECISION EDGES
 # Charge left on the bootstrap capacitors when the bridge opens moves vc off the trial code's voltage.
-# Edges half a period apart cancel the signal that the bootstrap adds.
-puts [format "vc_decision_mv = %.3f" [decision_mean_mv $calibration $decisions v(xdut.xcore.vc) v(xdut.vdac)]]
+puts [format "vc_decision_mv = %.3f" [decision_mean_mv $calibration $settled v(xdut.xcore.vc) v(xdut.vdac)]]
+
+# WORST TRIAL
+# The first trial follows the DAC's largest step, from the acquisition code.
+set worst 0.0
+set worst_trial 0
+for {set trial 0} {$trial < [llength $decisions]/6} {incr trial} {
+    set pairs [lrange $decisions [expr {6*$trial + 2}] [expr {6*$trial + 5}]]
+    set value [decision_mean_mv $calibration $pairs v(xdut.xcore.vc) v(xdut.vdac)]
+    if {abs($value) > abs($worst)} {
+        set worst $value
+        set worst_trial $trial
+    }
+}
+puts [format "vc_decision_worst_mv = %.3f" $worst]
+puts "vc_decision_worst_trial = $worst_trial"
 
 # LOW-PASS THD AT 5 MHZ
 # The last two periods of the 50 mV tone

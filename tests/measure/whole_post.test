@@ -38,6 +38,46 @@ proc write_run {folder lag offset ac {vc_offset 0.0}} {
     close $file
 }
 
+# SYNTHETIC RUN WITH THE TRIAL SCHEDULE
+# Three trials of 20 edges from edge 17. The bridge opens at step 8, the plates return at step 9 and the
+# comparator fires alone at the even steps from 8 to 18. While the plates are parked, vc carries none of
+# the tone and out lags by lag_parked. With them back, vc carries 40 mV of the tone and out lags by 95
+# degrees. vc sits above vdac by one offset a trial.
+proc write_trials {folder offset vc_offsets lag_parked} {
+    set pi $::pi
+    file mkdir $folder
+    set file [open [file join $folder whole_calibration.txt] w]
+    puts $file " time v(vin2) v(out) v(vcm) v(clk) v(cmp_en) v(xdut.xcore.vc) v(xdut.vdac)"
+    for {set i 0} {$i <= 20000} {incr i} {
+        set t [expr {$i*50e-12}]
+        set phase [expr {2*$pi*20e6*$t}]
+        set edge [expr {int(round($t/12.5e-9))}]
+        set last_edge [expr {int(floor($t/12.5e-9 + 1e-6))}]
+        set clock [expr {fmod($t, 12.5e-9) < 6.25e-9 ? 1.8 : 0.0}]
+        set step [expr {($edge - 17) % 20}]
+        set trial_edge [expr {$edge >= 17 && $edge < 77}]
+        set enabled [expr {($edge >= 8 && $edge < 16) || ($trial_edge && $step >= 8 && $step % 2 == 0) ? 1.8 : 0.0}]
+        set returned [expr {$last_edge >= 77 || ($last_edge >= 17 && ($last_edge - 17) % 20 >= 9)}]
+        set trial [expr {min(max(($last_edge - 17)/20, 0), 2)}]
+        set lag [expr {$returned ? 95.0 : $lag_parked}]
+        set tone [expr {$returned ? 0.04*sin($phase) : 0.0}]
+        puts $file [format "%.6e %.9f %.9f %.9f %.3f %.3f %.9f %.9f" $t [expr {0.9 + 0.1*sin($phase)}] \
+            [expr {0.9 + $offset + 0.1*sin($phase - $lag*$pi/180)}] 0.9 $clock $enabled \
+            [expr {1.5 + [lindex $vc_offsets $trial] + $tone}] 1.5]
+    }
+    close $file
+    set file [open [file join $folder whole_distortion.txt] w]
+    puts $file " time v(out)"
+    for {set i 0} {$i <= 8000} {incr i} {
+        set t [expr {$i*100e-12}]
+        puts $file [format "%.6e %.9f" $t [expr {0.9 + 0.05*sin(2*$pi*5e6*$t)}]]
+    }
+    close $file
+    set file [open [file join $folder whole_ac.txt] w]
+    puts $file "93.0 1.0"
+    close $file
+}
+
 proc figures {folder} {
     set figures {}
     foreach line [split [exec tclsh $::post $folder] \n] {
@@ -81,6 +121,48 @@ test vc-decision-sign {vc 1.5 mV below the DAC reads -1.5 mV} -body {
     expr {abs([dict get [figures $folder] vc_decision_mv] + 1.5) < 0.1}
 } -result 1
 
+# FIRST PAIR OF A TRIAL
+# The first pair straddles the plates' return, so a mean over all six edges reads vc 6.7 mV low and out
+# 4.2 mV low here.
+set folder [makeDirectory run_trials]
+write_trials $folder 0.002 {0.0015 0.0015 0.0015} 110
+set trials [figures $folder]
+
+test trial-edges {three trials of six decisions are found} -body {
+    dict get $trials decision_edges
+} -result 18
+
+test vc-decision-first-pair {vc 1.5 mV above the DAC reads +1.5 mV when the first pair has no bootstrap tone} -body {
+    expr {abs([dict get $trials vc_decision_mv] - 1.5) < 0.1}
+} -result 1
+
+test decision-mean-first-pair {out 2 mV above vcm reads +2 mV when the first pair lags 110 degrees} -body {
+    expr {abs([dict get $trials decision_mean_mv] - 2.0) < 0.1}
+} -result 1
+
+test vc-decision-first-pair-sign {vc 2.5 mV below the DAC reads -2.5 mV with the other first-pair lag} -body {
+    set folder [makeDirectory run_trials_low]
+    write_trials $folder -0.001 {-0.0025 -0.0025 -0.0025} 80
+    set figures [figures $folder]
+    list [expr {abs([dict get $figures vc_decision_mv] + 2.5) < 0.1}] [expr {abs([dict get $figures decision_mean_mv] + 1.0) < 0.1}]
+} -result {1 1}
+
+# WORST TRIAL
+test vc-worst-first {a first trial 4 mV off, then 1 and -2.5 mV, reads 4 mV in trial 0} -body {
+    set folder [makeDirectory run_worst_first]
+    write_trials $folder 0.002 {0.004 0.001 -0.0025} 110
+    set figures [figures $folder]
+    list [expr {abs([dict get $figures vc_decision_worst_mv] - 4.0) < 0.1}] [dict get $figures vc_decision_worst_trial]
+} -result {1 0}
+
+test vc-worst-last {trials -2.5, 1 and -4 mV off read -4 mV in trial 2, and the last trial alone reads -4 mV} -body {
+    set folder [makeDirectory run_worst_last]
+    write_trials $folder 0.002 {-0.0025 0.001 -0.004} 110
+    set figures [figures $folder]
+    list [expr {abs([dict get $figures vc_decision_worst_mv] + 4.0) < 0.1}] [dict get $figures vc_decision_worst_trial] \
+        [expr {abs([dict get $figures vc_decision_mv] + 4.0) < 0.1}]
+} -result {1 2 1}
+
 test thd {a 1% second harmonic reads -40 dBc} -body {
     expr {abs([dict get $known thd_db] + 40) < 0.05}
 } -result 1
@@ -110,6 +192,26 @@ test missing-vc {a run that did not write vc fails} -body {
     close $file
     exec tclsh $post $folder
 } -returnCodes error -match glob -result {*v(xdut.xcore.vc)*}
+
+test partial-trial {decision edges that are not whole trials of six fail} -body {
+    set folder [makeDirectory run_partial_trial]
+    write_run $folder 95 0.003 "93.0 1.0"
+    set file [open [file join $folder whole_calibration.txt] r]
+    set lines [split [string trim [read $file]] \n]
+    close $file
+    set file [open [file join $folder whole_calibration.txt] w]
+    puts $file [lindex $lines 0]
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        # the comparator stops after 25 decisions
+        if {[lindex $fields 0] > 0.88e-6} {
+            lset fields 5 0.000
+        }
+        puts $file [join $fields " "]
+    }
+    close $file
+    exec tclsh $post $folder
+} -returnCodes error -match glob -result {*not whole trials of six*}
 
 test garbled-ac {a garbled AC line fails} -body {
     set folder [makeDirectory run_garbled]
