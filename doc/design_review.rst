@@ -19,7 +19,7 @@ Findings on the plan
      - The vcr's even harmonic puts 8 to 14 mV on ``out`` at both decision edges, a dead band of 4 to 7% of f0.
      - fatal
      - Gate bootstrap from ``out`` and ``wn`` to ``vc``, with the DAC feeding ``vc`` through 200 kOhm bridged only while a code settles.
-     - ``whole`` prints ``decision_mean_mv`` at every corner. With the bootstrap it is 3.7 to 8.2 mV over the corners and 0.8 to 9.1 mV over the ten mismatch samples, so the dead band is still several percent wide. It sets the spread of the f0 mismatch row, which is open.
+     - ``whole`` prints ``decision_mean_mv`` at every corner, over the last two decision pairs of the last trial. With the bootstrap it is 1.8 to 2.7 mV over the five corners, 7.0 mV at ss_low_rc_cold and -2.3 to 4.8 mV over the ten mismatch samples. The first pair of each trial is decided before the bootstrap plates return and still sees the 14 mV of the filter without a bootstrap (``doc/notes/decision_edges_bootstrap.md``). The f0 mismatch row is open, and its low sample comes from the first trial's vc (S2).
    * - R2
      - Rectification in the vcr moves the calibration point by about 3%.
      - serious
@@ -102,7 +102,7 @@ Cases from the second review
      - Opening the vc bridge at a signal peak leaves the bootstrap capacitors' charge 40 mV or more off, about 6% of f0 during the decisions.
      - serious
      - The capacitors' signal plates sit at vcm while the bridge is closed and return to ``out`` and ``wn`` one clock after it opens (``boot_park``).
-     - ``whole`` prints ``vc_decision_mv``, vc against the trial code's DAC voltage at the decision edges, and the project's ``bootstrap_charge`` row holds it within 5 mV. It is -3.3 mV at ss_cold, where it lowers the Veff of about 0.11 V by 3% during the decisions, and -2.1 to +0.4 mV at the other corners. ``make logic-cases`` checks the ``boot_park`` timing.
+     - ``whole`` prints ``vc_decision_mv``, vc against the trial code's DAC voltage at the last two decision pairs of the last trial, and the project's ``bootstrap_charge`` row holds it within 5 mV. It is -1.5 mV at ss_cold to +3.1 mV at ff_cold, and moves by 2.3 mV with the phase of the reset release at tt. ``vc_decision_worst_mv`` gives the worst of the six trials, which is the first at every corner: 7.2 mV at tt and 20.3 mV at ss_cold, left by the DAC's step from the acquisition code (``doc/notes/decision_edges_bootstrap.md``). ``make logic-cases`` checks the ``boot_park`` timing.
    * - S3
      - The inverting buffer nearly cuts off at the calibration amplitude, so the small-signal f0 lands about 6% high.
      - serious

@@ -43,10 +43,10 @@ Every figure below is from the schematic, with kit devices, junction areas and e
 | f0 tight (stretch) | 19.4 to 20.6 MHz | 20.86 MHz | ff_cold | missed, does not gate |
 | model f0, logic bench, reset test, setup and hold slack, routing | | | | not built yet |
 | acquisition (our own row), `cal_err` after calibration | 0 | 0 | all | met |
-| bootstrap_charge (our own row), vc against the DAC at the decision edges | -5 to 5 mV | -3.3 to 0.4 mV | ss_cold, ff_cold | met |
+| bootstrap_charge (our own row), vc against the DAC at the decision edges | -5 to 5 mV | -1.5 to 3.1 mV | ss_cold, ff_cold | met |
 | cal_shift (our own row), large against small-signal f0 | -3.4 to 6.6% | -1.6 to 5.1% | ff_hot, ss_cold | met |
 
-The f0 mismatch row stays open after three recorded attempts. Its cause is the dead band of the decision pairs, which the even harmonic at the decision edges and the OTA and comparator offsets set together (Design review, Findings on the plan, R1 and R5).
+The f0 mismatch row stays open after three recorded attempts. Its cause is the dead band of the decision pairs, which the even harmonic at the decision edges and the OTA and comparator offsets set together (Design review, Findings on the plan, R1 and R5). In the sample outside, the first trial decided with vc 8.4 mV above code 32's DAC voltage, left by the step from the acquisition code, so that the most significant bit fell into that dead band (`doc/notes/decision_edges_bootstrap.md`).
 
 Rows marked open are listed with their reasons in `signoff/pending`, which `make test` prints at its end.
 
