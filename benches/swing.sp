@@ -20,9 +20,22 @@ xc1 out 0 sky130_fd_pr__cap_mim_m3_1 w=48.85 l=48.85
 xc2 z 0 sky130_fd_pr__cap_mim_m3_1 w=48.85 l=48.85
 xmr wn vc out vcm sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 xrb vdac vc 0 sky130_fd_pr__res_high_po w=0.35 l=215
-xcbo vc out sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
-xcbw vc wn sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+xcbo vc plate_out sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+xcbw vc plate_wn sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 vdac vdac vcm 0.63
+
+* PLATE SWITCHES AS IN THE CORE, PARKING OFF
+* their resistance shows in the large-signal lag at the slow, cold corners, so the bench keeps them
+xson out vdd plate_out 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsop out 0 plate_out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswn wn vdd plate_wn 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswp wn 0 plate_wn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpon vcm 0 plate_out 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpop vcm vdd plate_out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpwn vcm 0 plate_wn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpwp vcm vdd plate_wn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwpo plate_out 0 5f
+cwpw plate_wn 0 5f
 
 * THE SAME FILTER WITH A LINEAR RESISTOR
 * separates the VDIBA's large-signal shift from the vcr's
@@ -70,16 +83,21 @@ echo "r_linear_ohm = $&mid_r"
 alter vdac dc = $&mid
 
 * TRANSIENTS AT THREE AMPLITUDES
+* Each record is put on the 50 ps grid before it is written. On the solver's own time points the window
+* missed whole periods by up to a step, and the 0.9 V of DC leaked into the 10 mV tone's phase.
 set wr_singlescale
 set wr_vecnames
 alter @vin2[sin] = [ 0 0.01 20meg 0 ]
 tran 50p 600n 400n 100p
+linearize v(vin2) v(out) v(out_linear)
 wrdata swing_10mv v(vin2) v(out) v(out_linear)
 alter @vin2[sin] = [ 0 0.03 20meg 0 ]
 tran 50p 600n 400n 100p
+linearize v(vin2) v(out) v(out_linear)
 wrdata swing_30mv v(vin2) v(out) v(out_linear)
 alter @vin2[sin] = [ 0 0.1 20meg 0 ]
 tran 50p 600n 400n 100p
+linearize v(vin2) v(out) v(out_linear)
 wrdata swing_100mv v(vin2) v(out) v(out_linear)
 .endc
 .end
