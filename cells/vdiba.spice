@@ -1,39 +1,47 @@
 .subckt vdiba vp vn z wn vtail vb5 vdd vss
 
-* OTA INPUT DOUBLET
-* Two lvt pairs with 7:1 widths, crossed, each on its own tail. Their offsets of opposite sign flatten
-* gm over the 141 mV that calibration puts across the inputs, where a single pair compresses by 20%
-* at -40 C. The big devices are seven fingers of the small one so that the ratio holds over corners.
-* L = 1 um with W doubled keeps the gm and quarters the pair's share of the mismatch offset
-* pair A, the big device on vp
-XM1 dia vp tail vss sky130_fd_pr__nfet_01v8_lvt w=54.6 l=1 nf=14 ad=7.92 as=9.05 pd=58.66 ps=67.04
-XM2 z vn tail vss sky130_fd_pr__nfet_01v8_lvt w=7.8 l=1 nf=2 ad=1.13 as=2.26 pd=8.38 ps=16.76
-* pair B, the big device on vn
-XM1B dia vp tail_b vss sky130_fd_pr__nfet_01v8_lvt w=7.8 l=1 nf=2 ad=1.13 as=2.26 pd=8.38 ps=16.76
-XM2B z vn tail_b vss sky130_fd_pr__nfet_01v8_lvt w=54.6 l=1 nf=14 ad=7.92 as=9.05 pd=58.66 ps=67.04
+* OTA INPUT PAIR
+* Class AB: each input device has its source driven from the other input by a flipped voltage follower,
+* so I1 - I2 is set by the full input difference and no tail limits it. The cells are sized to expand
+* slightly at the calibration swing, because the inverting buffer compresses there (see the compression note).
+XM1 dia vp source_p vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ about 1.9 uA/um, where the cell's expansion offsets the buffer's compression over corners
+XM2 z vn source_n vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ matches XM1
+
+* FLIPPED VOLTAGE FOLLOWERS
+* XMF1 copies vn onto the source of XM1 and XMF2 copies vp onto the source of XM2. Equal fingers and
+* equal current give the pair its rest current, whatever the corner.
+XMF1 loop_p vn source_p vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ same fingers as XM1, so XM1 rests at the follower current
+XMF2 loop_n vp source_n vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ matches XMF1
+XMS1 source_p loop_p vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sinks XM1's current; short and narrow so its gate adds little to the follower loop
+XMS2 source_n loop_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XMS1
+* about 50 fF each; without them the follower response peaks by 11 to 16 dB near 1.5 GHz
+XCC1 loop_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCC2 loop_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* FOLLOWER CURRENT
+XMBN pbias vtail vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ copies the ibias diode, 20 uA PTAT
+XMBR pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four unit fingers, long for matching of the follower currents
+XMB1 loop_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ five units, 25 uA at tt
+XMB2 loop_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ matches XMB1
 
 * OTA MIRROR
-* lvt like the buffer; L = 1 um lowers the mirror's gm and so its share of the offset
-* 120 um gives the |Vgs| of M6 at half the tail, so z rests within 17 mV of the diode over corners
-XM3 dia dia vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
-XM4 z dia vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
-
-* TAILS
-* six times the bias diode each, 240 uA in all, for about 730 uS across the doublet at tt
-XM7 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=12 ad=20.88 as=24.36 pd=147.5 ps=172.1
-XM7B tail_b vtail vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=12 ad=20.88 as=24.36 pd=147.5 ps=172.1
+* The mirror carries the pair's full class AB range, a few uA to several times its rest current.
+XM3 dia dia vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.5 nf=2 ad=1.218 as=2.436 pd=8.98 ps=17.96 $ M6's current density at 26 uA, so z rests near the diode; L = 0.5 um keeps its pole well above 20 MHz
+XM4 z dia vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.5 nf=2 ad=1.218 as=2.436 pd=8.98 ps=17.96 $ matches XM3
 
 * INVERTING BUFFER
 * M5 and M6 matched, each in its own n-well tied to its source, so the gain is -1 at large signal too
-* 90 um carries 300 uA, 15 times the replica in bias
-XM6 wn z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.5
-XM5 vss vb5 wn wn sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.5
+XM6 wn z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.5 $ 300 uA, 15 times the replica in bias
+XM5 vss vb5 wn wn sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.5 $ matches XM6
 
 * ESTIMATED WIRE LOADS
 * estimated wire load, removed once the core is drawn
 Cwz z vss 15f
 Cwwn wn vss 20f
-Cwtail tail vss 10f
-Cwtailb tail_b vss 10f
+Cwsp source_p vss 10f
+Cwsn source_n vss 10f
+Cwlp loop_p vss 5f
+Cwln loop_n vss 5f
 Cwdia dia vss 10f
+Cwpb pbias vss 5f
 .ends vdiba
