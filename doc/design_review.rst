@@ -19,27 +19,27 @@ Findings on the plan
      - The vcr's even harmonic puts 8 to 14 mV on ``out`` at both decision edges, a dead band of 4 to 7% of f0.
      - fatal
      - Gate bootstrap from ``out`` and ``wn`` to ``vc``, with the DAC feeding ``vc`` through 200 kOhm bridged only while a code settles.
-     - ``whole`` prints ``decision_mean_mv`` at every corner. With the bootstrap it is 3.7 to 8.2 mV over the corners and 0.8 to 9.1 mV over the ten mismatch samples, so the dead band is still several percent wide. It sets the spread of the f0 mismatch row, which is open.
+     - ``whole`` prints ``decision_mean_mv`` at every corner. With the class AB OTA it is 5.6 to 13.1 mV over the six corners (``signoff sim signoff/lowbiq.toml whole --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold``), up from 3.7 to 10.9 mV with the doublet because the swing is no longer compressed. With the doublet it was 0.8 to 9.1 mV over the ten mismatch samples, which have not been rerun. The dead band is several percent wide and sets the spread of the f0 mismatch row, which is open.
    * - R2
      - Rectification in the vcr moves the calibration point by about 3%.
      - serious
      - The same bootstrap.
-     - ``whole`` prints ``cal_shift_pct``, the large-signal against small-signal f0 difference. The ``swing`` bench runs the filter loop with the vcr and with a linear resistor side by side: at ff_cold the lag at 20 MHz grows from 88 to 95 degrees with the vcr and from 88 to 98 degrees with the resistor between 10 and 100 mV, so the shift comes from the VDIBA (see R5).
+     - ``whole`` prints ``cal_shift_pct``, the large-signal against small-signal f0 difference. The ``swing`` bench runs the filter loop with the vcr and with a linear resistor side by side. With the bootstrap the vcr still expands, by 2.5 to 7.3 degrees of lag at 100 mV with an ideal VDIBA in exploratory runs, most at low capacitance, and the VDIBA is sized to cancel it (see R5 and the compression note).
    * - R3
      - Veff at 20 MHz does not cancel over corners, so code 63 misses 24 MHz at slow-hot and code 0 misses 16 MHz at fast-cold.
      - fatal
      - Five corners, a geometric string in channel conductance and a bottom tap near Vt.
-     - ``span`` at five corners. Code 0 gives 14.6 MHz at ff_cold and code 63 gives 25.1 MHz at ss_hot.
+     - ``span`` at five corners. Code 0 gives 15.0 MHz at ff_cold and code 63 gives 24.8 MHz at ss_hot (``signoff sim signoff/lowbiq.toml span --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``).
    * - R4
      - An nfet_01v8 pair leaves no tail headroom at ss_cold.
      - fatal
-     - nfet_01v8_lvt pair.
-     - ``vdiba_op`` prints ``tail_v``, the lower of the two tails: 0.20 V at ss_cold, 0.27 V at tt. The q row.
+     - nfet_01v8_lvt pair. The class AB pair has no tail, and its sources sit on the followers' outputs.
+     - ``vdiba_op`` prints ``source_v``, the lower of the two follower outputs: 0.20 V at ss_cold, 0.27 V at tt. The q row.
    * - R5
      - gm compression at 141 mV differential makes the small-signal f0 land high.
      - serious
-     - The single pair ran near weak inversion and compressed far more than the plan's 3%, worst at -40 C. The input stage is now a doublet of two crossed lvt pairs with 7:1 widths, which flattens gm over the calibration swing, and the controller takes one code off the code it finds, about 1.6% of f0 at every corner.
-     - ``whole`` prints ``cal_shift_pct``: 1.3% at tt, 5.1% at ss_cold, 3.3% at ff_cold and -1.6% at ff_hot, against 10.6% and 11.5% at the cold corners with the single pair. The f0 row holds 19.5 to 20.9 MHz over the five corners. ``swing`` at five corners.
+     - The single pair and then a doublet of crossed pairs compressed, but the inverting buffer compresses more and the vcr expands (S3, R2). The input stage is now a class AB pair with flipped voltage followers, sized to expand at the calibration swing as much as the buffer compresses, and the bootstrap's plate switches are lvt. The controller still takes one code off the code it finds, about 1.6% of f0.
+     - ``whole`` prints ``cal_shift_pct``: -2.2% to -1.1% at the five corners and 2.6% at ss_low_rc_cold, against -1.6% to 5.1% and 11.8% with the doublet (``signoff sim signoff/lowbiq.toml whole --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold``). The f0 row is missed at tt, ss_cold and ss_hot (18.45 to 18.90 MHz), because the one-code correction now adds to a small negative shift and to the dead band of R1. ``swing`` at eleven corners: the lag at 100 mV is within 1.5 degrees of its 10 mV value except at ss_low_rc_cold (3.5 degrees).
    * - R6
      - A pfet_01v8 buffer's M5 cannot be biased at ss_cold.
      - fatal
@@ -48,8 +48,8 @@ Findings on the plan
    * - R7
      - Unequal mirror drains give 4 to 8 mV of OTA offset.
      - serious
-     - M3 and M4 pfet_01v8_lvt at L = 1 um, sized for M6's |Vgs| at half the tail.
-     - ``vdiba_op`` prints ``ota_offset_mv`` (0.55 mV or less) and ``z_minus_diode_mv`` (16.5 mV or less). With ten mismatch samples at tt the offset's sigma is 2.6 mV (``signoff sim signoff/lowbiq.toml vdiba_op --corner tt --samples 10``).
+     - M3 and M4 pfet_01v8_lvt at M6's length and current density, so that ``z`` rests at the diode voltage.
+     - ``vdiba_op`` prints ``ota_offset_mv`` (0.28 mV or less) and ``z_minus_diode_mv`` (15.6 mV or less) at the six corners (``signoff sim signoff/lowbiq.toml vdiba_op --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold``). With ten mismatch samples at tt the offset's sigma is 1.28 mV (``signoff sim signoff/lowbiq.toml vdiba_op --corner tt --samples 10``), against 2.6 mV with the doublet.
    * - R8
      - A clock gate before the comparator delays its aperture by up to 200 ps.
      - serious
@@ -79,7 +79,7 @@ Findings on the plan
      - A buffer sized for 150 Ohm loads ``z`` so much that Q falls.
      - minor
      - M5 and M6 at 90 um and 300 uA, a lighter load on ``z`` than a 150 Ohm buffer.
-     - q row: 0.89 to 1.10 over the corners.
+     - q row: 0.93 to 1.17 over the six corners (``signoff sim signoff/lowbiq.toml whole --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold``).
 
 Cases from the second review
 ----------------------------
@@ -102,9 +102,9 @@ Cases from the second review
      - Opening the vc bridge at a signal peak leaves the bootstrap capacitors' charge 40 mV or more off, about 6% of f0 during the decisions.
      - serious
      - The capacitors' signal plates sit at vcm while the bridge is closed and return to ``out`` and ``wn`` one clock after it opens (``boot_park``).
-     - ``whole`` prints ``vc_decision_mv``, vc against the trial code's DAC voltage at the decision edges, and the project's ``bootstrap_charge`` row holds it within 5 mV. It is -3.3 mV at ss_cold, where it lowers the Veff of about 0.11 V by 3% during the decisions, and -2.1 to +0.4 mV at the other corners. ``make logic-cases`` checks the ``boot_park`` timing.
+     - ``whole`` prints ``vc_decision_mv``, vc against the trial code's DAC voltage at the decision edges, and the project's ``bootstrap_charge`` row holds it within 5 mV. With the class AB OTA it is -2.2 to +3.9 mV over the six corners (``signoff sim signoff/lowbiq.toml whole --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold``). ``make logic-cases`` checks the ``boot_park`` timing.
    * - S3
      - The inverting buffer nearly cuts off at the calibration amplitude, so the small-signal f0 lands about 6% high.
      - serious
-     - Two exploratory runs of the linear-resistor loop of the ``swing`` bench at ff_cold, with edited copies of the cells that were not kept, took 2.7 of the 14 degrees of large-signal lag shift away with twice the buffer current and 10 degrees with a pair three times narrower, so the OTA's compression (R5) dominates. The doublet of R5 cut the shift to -1.6 to 5.1% over the corners, narrow enough for the one-code correction to centre it. The buffer carries 300 uA.
-     - ``whole`` prints ``cal_shift_pct`` at every corner, and the project's ``cal_shift`` row holds it between -3.4% and 6.6%, the band the f0 limit leaves once one code is taken off. The f0 row is met at all five corners.
+     - Exploratory runs with an ideal transconductor in place of the OTA showed the buffer compressing by 1.0 to 9.7 degrees of lag at 100 mV, most at ss_low_rc_cold, against 1.1 to 2.9 degrees for the doublet. A buffer with a forced-current output and 450 uA in place of 300 uA both did too little, because M6's current runs from a few uA to several hundred over the swing. The class AB pair of R5 expands by about as much, and does so more at -40 C like the buffer. The buffer carries 300 uA.
+     - ``whole`` prints ``cal_shift_pct`` at every corner, and the project's ``cal_shift`` row holds it between -3.4% and 6.6%. ``swing`` prints the lag with the vcr and with a linear resistor at 10, 30 and 100 mV.

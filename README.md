@@ -75,4 +75,4 @@ One `whole` run at tt takes 56 s of wall time on one core (`signoff sim signoff/
 
 ## Departures from the specification's device list
 
-The plan's review moved the OTA's input pair to nfet_01v8_lvt (tail headroom at ss_cold) and its mirror to pfet_01v8_lvt (so that `z` rests at the mirror's diode voltage with the buffer's pfet_01v8_lvt devices). The input stage is a multi-tanh doublet of two such pairs on separate tails rather than one pair, because a single pair compressed gm at the calibration swing and left f0 up to 13% high at the cold corners (Design review, Findings on the plan, R5). The DAC's switch tree uses pfets alone, because every tap sits between about 1.34 V and vdd, where an nfet with its gate at vdd stays off.
+The plan's review moved the OTA's input pair to nfet_01v8_lvt (tail headroom at ss_cold) and its mirror to pfet_01v8_lvt (so that `z` rests at the mirror's diode voltage with the buffer's pfet_01v8_lvt devices). The input stage is a class AB pair whose sources are driven by flipped voltage followers from the opposite input, rather than a pair on a tail, because a tailed pair compressed gm at the calibration swing. It is sized to expand there by about as much as the inverting buffer compresses (Design review, Findings on the plan, R5, and the second review's S3). The bootstrap's plate switches are lvt devices, because regular ones barely conduct near mid-supply at the slow, cold corners. The DAC's switch tree uses pfets alone, because every tap sits between about 1.34 V and vdd, where an nfet with its gate at vdd stays off.
