@@ -6,7 +6,7 @@ namespace eval crossings {
 
     # FIGURES SHOWN
     variable columns {
-        vdiba_op   {tail_v m5_gate_v buffer_ua tail_ua pair_gm_us ota_offset_mv z_minus_diode_mv}
+        vdiba_op   {source_v m5_gate_v buffer_ua ota_ua gm_us ota_offset_mv z_minus_diode_mv}
         swing      {lag_vcr_10mv_deg lag_vcr_100mv_deg lag_vcr_shift_deg lag_linear_shift_deg}
         comparator {decision_ps aperture_ps kick_residue_mv offset_mv kick_residue_next_edge_mv supply_ua_firing}
         tune_dac   {monotonic vbot_v vdac_code0_v vdac_code63_v g_step_min_pct g_step_max_pct settle_ns}
@@ -21,7 +21,7 @@ namespace eval crossings {
     # compare it with a bound, over with another figure, and supply with the corner's vdd.
     variable rules {
         vdiba_op {
-            {range tail_v}
+            {range source_v}
             {range m5_gate_v}
         }
         swing {
@@ -332,7 +332,7 @@ proc crossings::page {folder} {
     append page "Block benches\n-------------\n\n"
     append page "The block benches have no rows of the specification. They run at the five corners as well, and a\n"
     append page "block meets its crossing when it still does what the filter needs of it:\n\n"
-    append page "- VDIBA (``vdiba_op``): the tail drain ``tail_v`` and M5's gate ``m5_gate_v`` stay within the range\n"
+    append page "- VDIBA (``vdiba_op``): the input pair's lower source ``source_v`` and M5's gate ``m5_gate_v`` stay within the range\n"
     append page "  that the five corners print, whose low ends are the edges the design review accepted at ss_cold.\n"
     append page "- VDIBA at the calibration swing (``swing``): the lag's growth from 10 to 100 mV with the vcr,\n"
     append page "  ``lag_vcr_shift_deg``, stays within the corners' range. About 1.2 degrees is 1% of f0.\n"

@@ -1,11 +1,10 @@
 // Successive-approximation f0 calibration for the LOWBIQ biquad.
 `timescale 1ns / 1ps
 
-// The calibration tone runs the VDIBA at large signal, where its gm has compressed, so the code found
-// puts the small-signal f0 up to 5% high at the cold corners. The string is geometric, so taking one
-// code off lowers f0 by about 1.6% at every corner.
+// The comparator decides 210 to 380 ps after its clock edge, so the code found puts f0 about 2% low.
+// The string is geometric, so adding one code raises f0 by about 2.3% at every corner.
 module lowbiq_cal #(
-  parameter int signed CORRECTION = 1
+  parameter int signed CODE_OFFSET = 1
 ) (
   input  logic       clk, rst_n, cal_en, cmp,
   input  logic [5:0] trim,
@@ -18,6 +17,8 @@ module lowbiq_cal #(
   localparam logic [4:0] ACQUIRE_LAST = 5'd15;
   localparam logic [4:0] TRIAL_LAST   = 5'd19;
   localparam logic [2:0] FINAL_TRIAL  = 3'd5;
+  localparam logic [2:0] LONG_TRIALS  = 3'd2;   // trials that settle 4 cycles longer
+  localparam logic [4:0] LONG_EXTRA   = 5'd4;
 
   typedef enum logic [1:0] {ACQUIRE, TRIAL, DONE} state_t;
 
@@ -76,6 +77,7 @@ module lowbiq_cal #(
   logic [5:0]  corrected;
   logic [4:0]  step_next;
   logic        bridge_next;
+  logic [4:0]  bridge_last, trial_last;
 
   // Phase from the acquisition reads. The first 1 after a 0 is D1.
   assign reads         = {pattern, read_value};
@@ -106,9 +108,14 @@ module lowbiq_cal #(
   assign trial_bit = START_CODE >> trial;
   assign decided   = (tally_next > 3'sd0) ? (code_reg & ~trial_bit) : code_reg;
 
+  // The first two trials step the DAC by 16 codes or more from the acquisition code. With vc's
+  // 1.7 pF on it the string settles too slowly for 8 cycles, so their bridge stays closed for 12.
+  assign bridge_last = (state == TRIAL && trial < LONG_TRIALS) ? BRIDGE_LAST + LONG_EXTRA : BRIDGE_LAST;
+  assign trial_last  = (trial < LONG_TRIALS) ? TRIAL_LAST + LONG_EXTRA : TRIAL_LAST;
+
   always_comb begin
     int signed difference;
-    difference = int'(decided) - CORRECTION;
+    difference = int'(decided) + CODE_OFFSET;
     if (difference < 0)       corrected = 6'd0;
     else if (difference > 63) corrected = 6'd63;
     else                      corrected = 6'(difference);
@@ -118,12 +125,12 @@ module lowbiq_cal #(
     step_next = step + 5'd1;
     if (state == DONE)
       step_next = step;
-    else if ((state == ACQUIRE && step == ACQUIRE_LAST) || (state == TRIAL && step == TRIAL_LAST))
+    else if ((state == ACQUIRE && step == ACQUIRE_LAST) || (state == TRIAL && step == trial_last))
       step_next = 5'd0;
   end
 
-  assign bridge_next = state != DONE && !(state == TRIAL && step == TRIAL_LAST && trial == FINAL_TRIAL)
-                       && step_next <= BRIDGE_LAST;
+  assign bridge_next = state != DONE && !(state == TRIAL && step == trial_last && trial == FINAL_TRIAL)
+                       && step_next <= bridge_last;
 
   // D1 and D2 are two edges apart, so the firing edges of a trial share one parity.
   assign firing_parity = step_next[0] ^ d1_quadrant[0];
@@ -131,7 +138,7 @@ module lowbiq_cal #(
   always_comb begin
     case (state)
       ACQUIRE: fire_next = step >= BRIDGE_LAST && step < ACQUIRE_LAST;
-      TRIAL:   fire_next = !error && step >= BRIDGE_LAST && step < TRIAL_LAST
+      TRIAL:   fire_next = !error && step >= bridge_last && step < trial_last
                            && !firing_parity;
       default: fire_next = 1'b0;
     endcase
@@ -170,7 +177,7 @@ module lowbiq_cal #(
         // cal_done still rises after 136 cycles, together with cal_err.
         TRIAL: begin
           tally <= tally_next;
-          if (step == TRIAL_LAST) begin
+          if (step == trial_last) begin
             tally <= 3'sd0;
             if (trial == FINAL_TRIAL) begin
               state <= DONE;

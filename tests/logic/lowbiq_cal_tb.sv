@@ -5,7 +5,7 @@ module lowbiq_cal_tb;
 
   localparam real HALF_PERIOD  = 6.25;
   localparam real STEP_RATIO   = 1.019;
-  localparam int  CAL_CYCLES   = 136;
+  localparam int  CAL_CYCLES   = 144;
   localparam int  SYNC_EDGES   = 2;
   localparam int  DONE_EDGE    = SYNC_EDGES + CAL_CYCLES;  // DUT edges from rst_n release
   localparam int  TIMEOUT      = 400;
@@ -34,23 +34,23 @@ module lowbiq_cal_tb;
     dut_clk <= #(skew_ns) bench_clk;
 
   // The search alone, so that the found code compares with the model's ideal code
-  lowbiq_cal #(.CORRECTION(0)) dut (
+  lowbiq_cal #(.CODE_OFFSET(0)) dut (
     .clk(dut_clk), .rst_n, .cal_en, .cmp, .trim, .code,
     .cmp_en, .vc_bridge, .boot_park, .cal_done, .cal_err);
 
   lowbiq_analog_model analog (
     .clk(bench_clk), .cmp_en, .code, .vc_bridge, .cmp);
 
-  // Copies that see the same comparator and differ only in CORRECTION
-  lowbiq_cal #(.CORRECTION(5)) dut_minus (
+  // Copies that see the same comparator and differ only in CODE_OFFSET
+  lowbiq_cal #(.CODE_OFFSET(-5)) dut_minus (
     .clk(dut_clk), .rst_n, .cal_en, .cmp, .trim, .code(code_minus),
     .cmp_en(), .vc_bridge(), .boot_park(), .cal_done(), .cal_err());
 
-  lowbiq_cal #(.CORRECTION(40)) dut_floor (
+  lowbiq_cal #(.CODE_OFFSET(-40)) dut_floor (
     .clk(dut_clk), .rst_n, .cal_en, .cmp, .trim, .code(code_floor),
     .cmp_en(), .vc_bridge(), .boot_park(), .cal_done(), .cal_err());
 
-  lowbiq_cal #(.CORRECTION(-40)) dut_ceiling (
+  lowbiq_cal #(.CODE_OFFSET(40)) dut_ceiling (
     .clk(dut_clk), .rst_n, .cal_en, .cmp, .trim, .code(code_ceiling),
     .cmp_en(), .vc_bridge(), .boot_park(), .cal_done(), .cal_err());
 
@@ -224,9 +224,9 @@ module lowbiq_cal_tb;
     configure(20.0e6);
     calibrate("nominal", 20.0e6, 0);
 
-    // CORRECTION
+    // CODE OFFSET
     ok = code_minus == code - 6'd5 && code_floor == 6'd0 && code_ceiling == 6'd63;
-    report("correction", ok, $sformatf("found %0d, CORRECTION 5 gives %0d, 40 gives %0d, -40 gives %0d",
+    report("code offset", ok, $sformatf("found %0d, CODE_OFFSET -5 gives %0d, -40 gives %0d, 40 gives %0d",
                                        code, code_minus, code_floor, code_ceiling));
 
     // f0 OFF NOMINAL
