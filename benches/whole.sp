@@ -94,8 +94,8 @@ set wr_vecnames
 option numdgt=8
 
 * CALIBRATION FROM RESET
-* 2.25 us leaves room for the power window after cal_done with reset released up to 125 ns
-tran 100p 2.25u 0 250p
+* 2.35 us leaves room for the power window after cal_done with reset released up to 125 ns
+tran 100p 2.35u 0 250p
 let supply = v(vdd)[0]
 let half = supply/2
 set half = "$&half"

@@ -20,7 +20,7 @@ module lowbiq_cal #(
   localparam logic [2:0] LONG_TRIALS  = 3'd2;   // trials that settle 4 cycles longer
   localparam logic [4:0] LONG_EXTRA   = 5'd4;
 
-  typedef enum logic [1:0] {ACQUIRE, TRIAL, DONE} state_t;
+  typedef enum logic [1:0] {ACQUIRE, TRIAL, SETTLE, DONE} state_t;
 
   // RESET SYNCHRONISER
   // cal_en low holds the controller in reset, so raising it starts a calibration.
@@ -129,8 +129,7 @@ module lowbiq_cal #(
       step_next = 5'd0;
   end
 
-  assign bridge_next = state != DONE && !(state == TRIAL && step == trial_last && trial == FINAL_TRIAL)
-                       && step_next <= bridge_last;
+  assign bridge_next = state != DONE && step_next <= bridge_last;
 
   // D1 and D2 are two edges apart, so the firing edges of a trial share one parity.
   assign firing_parity = step_next[0] ^ d1_quadrant[0];
@@ -174,19 +173,27 @@ module lowbiq_cal #(
         end
 
         // With no phase found, the schedule runs on at 100000 with the comparator off, so
-        // cal_done still rises after 136 cycles, together with cal_err.
+        // cal_done still rises at the end of the schedule, together with cal_err.
         TRIAL: begin
           tally <= tally_next;
           if (step == trial_last) begin
             tally <= 3'sd0;
             if (trial == FINAL_TRIAL) begin
-              state <= DONE;
-              done  <= 1'b1;
+              state <= SETTLE;
               if (!error) code_reg <= corrected;
             end else begin
               trial <= trial + 3'd1;
               if (!error) code_reg <= decided | (trial_bit >> 1);
             end
+          end
+        end
+
+        // The bridge holds vc on the final code, which would otherwise take about 1 us to settle
+        // through 200 kOhm after cal_done. It opens with cal_done.
+        SETTLE: begin
+          if (step == BRIDGE_LAST) begin
+            state <= DONE;
+            done  <= 1'b1;
           end
         end
 

@@ -5,7 +5,7 @@ module lowbiq_cal_tb;
 
   localparam real HALF_PERIOD  = 6.25;
   localparam real STEP_RATIO   = 1.019;
-  localparam int  CAL_CYCLES   = 144;
+  localparam int  CAL_CYCLES   = 152;
   localparam int  SYNC_EDGES   = 2;
   localparam int  DONE_EDGE    = SYNC_EDGES + CAL_CYCLES;  // DUT edges from rst_n release
   localparam int  TIMEOUT      = 400;
