@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before the first circuit, and again later for three more cases. Each finding below keeps its failing case, its severity, what the design does about it and the bench or run that covers it here. Figures come from ``signoff run signoff/lowbiq.toml`` on the schematic unless a row names another run.
+The plan was read against the specification before the first circuit, and the built design was read twice more, for three cases each time. The class AB input stage that replaced the doublet had a review of its own. Each finding below keeps its failing case, its severity, what the design does about it and the bench or run that covers it here. Figures come from ``signoff run signoff/lowbiq.toml`` on the schematic unless a row names another run.
 
 Findings on the plan
 --------------------
@@ -19,7 +19,7 @@ Findings on the plan
      - The vcr's even harmonic puts 8 to 14 mV on ``out`` at both decision edges, a dead band of 4 to 7% of f0.
      - fatal
      - Gate bootstrap from ``out`` and ``wn`` to ``vc``, with the DAC feeding ``vc`` through 200 kOhm bridged only while a code settles.
-     - ``whole`` prints ``decision_mean_mv`` at every corner, over the last two decision pairs of the last trial. With the bootstrap it is 1.8 to 2.7 mV over the five corners, 7.0 mV at ss_low_rc_cold and -2.3 to 4.8 mV over the ten mismatch samples. The first pair of each trial is decided before the bootstrap plates return and still sees the 14 mV of the filter without a bootstrap (``doc/notes/decision_edges_bootstrap.md``). The f0 mismatch row is open, and its low sample comes from the first trial's vc (S2).
+     - ``whole`` prints ``decision_mean_mv`` at every corner, over the last two decision pairs of the last trial: 2.6 to 8.0 mV over the six corners and 2.3 to 10.3 mV over the ten mismatch samples at tt. The first pair of each trial is decided before the bootstrap plates return and still sees the filter without a bootstrap (note on vc at the decision edges). The f0 mismatch row is met, 19.30 to 20.13 MHz (``signoff sim signoff/lowbiq.toml whole --corner tt --samples 10``).
    * - R2
      - Rectification in the vcr moves the calibration point by about 3%.
      - serious
@@ -29,7 +29,7 @@ Findings on the plan
      - Veff at 20 MHz does not cancel over corners, so code 63 misses 24 MHz at slow-hot and code 0 misses 16 MHz at fast-cold.
      - fatal
      - Five corners, a geometric string in channel conductance and a bottom tap near Vt.
-     - ``span`` at five corners. Code 0 gives 14.6 MHz at ff_cold and code 63 gives 25.1 MHz at ss_hot. ``make crossings`` runs ``span`` and ``whole`` at six crossings of the supply, temperature and passive ranges as well (``doc/crossings.rst``).
+     - ``span`` at the six corners: code 0 gives 15.0 MHz at ff_cold and code 63 gives 24.8 MHz at ss_hot. ``make crossings`` runs ``span`` and ``whole`` at six crossings of the supply, temperature and passive ranges as well (``doc/crossings.rst``).
    * - R4
      - An nfet_01v8 pair leaves no tail headroom at ss_cold.
      - fatal
@@ -38,8 +38,8 @@ Findings on the plan
    * - R5
      - gm compression at 141 mV differential makes the small-signal f0 land high.
      - serious
-     - The single pair and then a doublet of crossed pairs compressed, but the inverting buffer compresses more and the vcr expands (S3, R2). The input stage is now a class AB pair with flipped voltage followers, sized to expand at the calibration swing as much as the buffer compresses, and the bootstrap's plate switches are lvt. The controller still takes one code off the code it finds, about 1.6% of f0.
-     - ``whole`` prints ``cal_shift_pct``: -2.2% to -1.1% at the five corners and 2.6% at ss_low_rc_cold, against -1.6% to 5.1% and 11.8% with the doublet (``signoff sim signoff/lowbiq.toml whole --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold``). The f0 row is missed at tt, ss_cold and ss_hot (18.45 to 18.90 MHz), because the one-code correction now adds to a small negative shift and to the dead band of R1. ``swing`` at eleven corners: the lag at 100 mV is within 1.5 degrees of its 10 mV value except at ss_low_rc_cold (3.5 degrees).
+     - The single pair and then a doublet of crossed pairs compressed, but the inverting buffer compresses more and the vcr expands (S3, R2). The input stage is now a class AB pair with flipped voltage followers, sized to expand at the calibration swing as much as the buffer compresses, and the bootstrap's plate switches are lvt (T1).
+     - ``whole`` prints ``cal_shift_pct``: -0.85% to 0.48% at the five corners and 3.2% at ss_low_rc_cold, against -1.6% to 5.1% and 11.8% with the doublet. The project's ``cal_shift`` row holds it within 2% and is open at ss_low_rc_cold. ``swing`` at eleven corners: the lag at 100 mV is within 1.5 degrees of its 10 mV value except at ss_low_rc_cold (3.5 degrees).
    * - R6
      - A pfet_01v8 buffer's M5 cannot be biased at ss_cold.
      - fatal
@@ -53,7 +53,7 @@ Findings on the plan
    * - R8
      - A clock gate before the comparator delays its aperture by up to 200 ps.
      - serious
-     - Clocked from ``clk`` through two sized inverters, enable on the tail.
+     - Clocked from ``clk`` through two sized inverters, enable on the tail. The controller adds one code to the code it finds, about 2.3% of f0, which the aperture delay and the bridge's charge on ``vc`` take back (T1).
      - ``comparator`` bench prints ``aperture_ps``: 270 ps at tt, 376 ps at ss_cold and 212 ps at ff_hot, which lowers f0 by 1.7 to 2.4%.
    * - R9
      - Kickback on ``out`` leaves a residue at the next decision.
@@ -73,8 +73,8 @@ Findings on the plan
    * - R12
      - AC and noise after the transient run at the reset code.
      - minor
-     - ``cal_en`` low puts ``trim`` on ``code`` combinationally. ngspice does not evaluate d_cosim in an operating point, so the bench holds the found code at the output cells for the operating points after calibration, and releases it 5 ns into the THD transient, which then takes the code through the controller (``doc/notes/cosim_operating_point.md``).
-     - ``whole`` prints ``code_found``, and ``code_thd_min``, ``code_thd_max`` and ``code_ac``, the code at the output cells over and at the end of the unheld THD transient. All are 30 at tt and 45 at ss_cold (``signoff sim signoff/lowbiq.toml whole --corner tt --samples 0``, and with ``--corner ss_cold``). ``make logic-cases``, case ``cal_en low``. ``make cosim-rerun``.
+     - ``cal_en`` low puts ``trim`` on ``code`` combinationally. ngspice does not evaluate d_cosim in an operating point, so the bench holds the found code at the output cells for the operating points after calibration, and releases it 5 ns into the THD transient, which then takes the code through the controller (note on AC and noise at code 0).
+     - ``whole`` prints ``code_found``, and ``code_thd_min``, ``code_thd_max`` and ``code_ac``, the code at the output cells over and at the end of the unheld THD transient. All are equal at every corner, 30 at tt and 42 at ss_cold (``signoff sim signoff/lowbiq.toml whole --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold``). ``make logic-cases``, case ``cal_en low``. ``make cosim-rerun``.
    * - R13
      - A buffer sized for 150 Ohm loads ``z`` so much that Q falls.
      - minor
@@ -102,9 +102,104 @@ Cases from the second review
      - Opening the vc bridge at a signal peak leaves the bootstrap capacitors' charge 40 mV or more off, about 6% of f0 during the decisions.
      - serious
      - The capacitors' signal plates sit at vcm while the bridge is closed and return to ``out`` and ``wn`` one clock after it opens (``boot_park``).
-     - ``whole`` prints ``vc_decision_mv``, vc against the trial code's DAC voltage at the last two decision pairs of the last trial, and the project's ``bootstrap_charge`` row holds it within 5 mV. It is -1.5 mV at ss_cold to +3.1 mV at ff_cold, and moves by 2.3 mV with the phase of the reset release at tt. ``vc_decision_worst_mv`` gives the worst of the six trials, which is the first at every corner: 7.2 mV at tt and 20.3 mV at ss_cold, left by the DAC's step from the acquisition code (``doc/notes/decision_edges_bootstrap.md``). ``make logic-cases`` checks the ``boot_park`` timing.
+     - ``whole`` prints ``vc_decision_mv``, vc against the trial code's DAC voltage at the last two decision pairs of the last trial, and the project's ``bootstrap_charge`` row holds it within 5 mV. It is 0.95 to 4.5 mV at five corners and 7.5 mV at ff_cold, where the row is open, and 3.1 to 7.0 mV over the ten mismatch samples at tt. ``vc_decision_worst_mv`` gives the worst of the six trials, the first at every corner, 15.1 mV at ss_cold (T5). ``make logic-cases`` checks the ``boot_park`` timing.
    * - S3
      - The inverting buffer nearly cuts off at the calibration amplitude, so the small-signal f0 lands about 6% high.
      - serious
      - Exploratory runs with an ideal transconductor in place of the OTA showed the buffer compressing by 1.0 to 9.7 degrees of lag at 100 mV, most at ss_low_rc_cold, against 1.1 to 2.9 degrees for the doublet. A buffer with a forced-current output and 450 uA in place of 300 uA both did too little, because M6's current runs from a few uA to several hundred over the swing. The class AB pair of R5 expands by about as much, and does so more at -40 C like the buffer. The buffer carries 300 uA.
-     - ``whole`` prints ``cal_shift_pct`` at every corner, and the project's ``cal_shift`` row holds it between -3.4% and 6.6%. ``swing`` prints the lag with the vcr and with a linear resistor at 10, 30 and 100 mV.
+     - ``whole`` prints ``cal_shift_pct`` at every corner, and the project's ``cal_shift`` row holds it within 2%. ``swing`` prints the lag with the vcr and with a linear resistor at 10, 30 and 100 mV.
+
+Cases from the third review
+---------------------------
+
+The third review read the netlists and the calibration waveforms of a fresh-clone CI run, and reran ``whole`` and ``swing`` at corners outside the locked five and with reset released at other phases of the tone. Two more cases, T4 and T5, came up while its repairs were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - T1
+     - Slow transistors with low R and C, -40 C, 1.71 V: the doublet VDIBA compressed at the calibration swing, so ``whole`` calibrated to code 34 with ``cal_shift_pct`` 11.8 and f0 21.52 MHz.
+     - serious
+     - The crossing is kept as the corner ``ss_low_rc_cold``. The input stage is a class AB pair on flipped voltage followers, sized to expand as much as the buffer compresses, and the plate switches are lvt (R5, S3). The controller no longer takes a code off for compression, and adds one for the comparator's aperture delay instead (R8). The ``cal_shift`` row is tightened to 2%.
+     - ``whole`` at ``ss_low_rc_cold``: f0 20.58 MHz and ``cal_shift_pct`` 3.2%, the one corner where ``cal_shift`` is open (note on the calibration point against the small-signal f0). f0 19.12 to 20.58 MHz at the six corners and 19.48 to 20.58 MHz at the six crossings (``make crossings``).
+   * - T2
+     - ``power_mw`` averaged 100 to 140 ns of the 20 MHz tone, so it read 1.157 to 1.228 mW at tt with reset released at the four clock phases of the tone.
+     - serious
+     - The window is four whole tone periods after ``cal_done``, and ``power_idle_mw`` gives the same sum with the tone stopped.
+     - ``signoff sim signoff/lowbiq.toml whole --corner tt --samples 0 --at release=43.3n,55.8n,68.3n,80.8n``: 1.0808 to 1.0855 mW, a spread of 0.44%, and 0.910 mW idle (note on the power window).
+   * - T3
+     - ``code_ac`` was read after the bench had set its hold sources from ``code_found``, so the two agreed by construction.
+     - minor
+     - The THD transient runs with the hold released at 5 ns, ``cal_en`` low and ``trim`` at the found code through the co-simulated controller. The hold stays only for the operating points, which d_cosim does not evaluate (R12).
+     - ``whole`` prints ``code_thd_min``, ``code_thd_max`` and ``code_ac`` from the unheld transient, equal to ``code_found`` at the six corners. ``make cosim-rerun``.
+   * - T4
+     - tt, reset released 12.5 and 25 ns later: ``vc_decision_mv`` read 6.6 and 6.1 mV, outside the ``bootstrap_charge`` row, because the first decision of a trial can fire before the bootstrap plates return and the six-edge mean kept a sixth of the missing tone.
+     - minor
+     - ``whole_post.tcl`` takes ``vc`` and ``out`` at the last two pairs of the last trial, which come 36 ns or more after the plates return.
+     - ``tests/measure/whole_post.test``, with a run on the real trial schedule that the old script fails. The four releases at tt now read -0.71 to 1.63 mV on the doublet design (note on vc at the decision edges).
+   * - T5
+     - The first trial steps the DAC from the acquisition code by about 280 mV. Loaded by the 1.7 pF on ``vc``, the string had not settled when the bridge opened, and ``vc`` decided 20 mV high at ss_cold (28 mV on the class AB design), which cleared the most significant bit. One mismatch sample landed at 18.94 MHz this way.
+     - serious
+     - The first two trials keep the bridge closed for 12 cycles, which makes calibration 144 cycles long (152 with V8). A 2 um bridge switch was tried and did not move the codes, because the string itself is slow.
+     - ``whole`` prints ``vc_decision_worst_mv``, the worst trial: 15.1 mV at ss_cold. ``make logic-cases`` counts ``cal_done`` at the new edge. The f0 mismatch row is met, 19.30 to 20.13 MHz.
+
+Review of the class AB stage
+----------------------------
+
+The class AB input stage was reviewed before it was merged, by a reader who had no part in it and was given only the specification, the plan and ``cells/vdiba.spice`` with the blocks around it. The reader ran the project's benches and decks of their own through ``signoff sim``. Those decks and their configurations stayed in the reader's build folder and are not part of the project, so the runs named below as exploratory cannot be repeated from this tree. The stage was reviewed with the controller as it then was, taking one code off the code it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - V1
+     - tt, ss_cold and ss_hot: f0 after calibration 18.90, 18.45 and 18.89 MHz, because the controller still took off one code for a compression the stage no longer has. Without that code ss_cold still read 18.79 MHz.
+     - fatal
+     - The controller adds one code for the comparator's aperture delay instead (T1), keeps the bridge closed longer in its first two trials (T5), and holds vc on the final code before ``cal_done`` (V8).
+     - ``whole`` at the six corners, the f0 row, and the f0 mismatch row.
+   * - V2
+     - ``ss_low_rc_cold``: the large-signal shift is 2.5% at the calibration tone. The stage's expansion moves with temperature (Gm at 141 mV against 5 mV is 12% up at -40 C, 3.8% at 27 C and within 0.4% at 85 C), so it cancels the buffer's compression only where the two happen to match.
+     - serious
+     - None in this change. The reader proposes a pair in strong inversion, linear in square law over the whole swing, and a buffer made linear on its own. The ``cal_shift`` row stays open at ``ss_low_rc_cold``.
+     - ``whole`` prints ``cal_shift_pct``, 3.2% at ``ss_low_rc_cold``. Exploratory ``shift`` and ``buffer`` decks at ten corners and crossings.
+   * - V3
+     - Every corner: the even-order error of ``out`` at the decision edges grew by 1.4 to 5.5 mV against the doublet, 0.7 to 2.7% of f0 of extra dead band. At ff_hot the stage rectifies 3.2 uA, which shifts the output by 4.3 mV.
+     - serious
+     - None yet. Keeping the mirror saturated (V4) should lower it, and deciding on the difference of ``out`` at the two decision edges, the plan's fallback, would cancel it.
+     - ``whole`` prints ``decision_mean_mv``: 2.6 to 8.0 mV at the six corners over the settled pairs. The f0 mismatch row is met.
+   * - V4
+     - ff_hot, 1.89 V, 85 C: the mirror's output device XM4 leaves saturation by 84 mV at the crest of ``z``, which rests at 1.379 V and swings about 190 mV.
+     - serious
+     - None yet. Doubling XM3 and XM4 gains only 15 mV and breaks the match of ``z`` to the diode (2.7 mV of offset). The reader proposes a lower rest voltage of ``z``, with more |Vgs| on M5 and M6, keeping the mirror's density matched.
+     - Exploratory operating-point deck at the crest. The rows at ff_hot are met (f0 19.97 MHz, ``cal_shift_pct`` -0.85%).
+   * - V5
+     - ss_cold, ss_hot and the low-RC crossings: the follower sinks XMS1 and XMS2 leave saturation by 26 to 113 mV at the peak of the swing.
+     - minor
+     - Accepted. 9 um sinks moved the shift by 0.2 to 0.4 points and raised the follower's peaking at the class AB extreme from 2.5 to 3.0 dB.
+     - Exploratory operating-point and ``shift`` decks.
+   * - V6
+     - tt and ss_cold, ten mismatch samples: the worst OTA offset is 3.1 and 3.9 mV, 1.6 to 1.9% of f0 of dead band, beyond the plan's 3 mV for offsets, kickback and even terms together.
+     - minor
+     - None. It is about half the doublet's worst (5.5 and 6.2 mV), and f0 holds in the ten whole-circuit samples. A larger mirror at the same density would lower it.
+     - ``signoff sim signoff/lowbiq.toml vdiba_op --corner tt --samples 10`` (sigma 1.28 mV) and the f0 mismatch row.
+   * - V7
+     - ``vdiba_op`` measures the followers' peaking at rest only (0 to 0.15 dB). At the class AB extreme it reaches 2.5 dB near 600 MHz at ``ss_low_rc_cold``.
+     - minor
+     - None. The followers stay stable at every input from -160 to +160 mV at eight corners, and the filter loop's phase margin is 46.3 degrees or more.
+     - Exploratory follower decks, and ``loop`` at the six corners.
+   * - V8
+     - tt: ``whole`` read the lag for ``cal_shift_pct`` while ``vc`` still settled through 200 kOhm onto the final code, 4.9 mV off at 1.80 us and 2.35 mV at 1.95 us against a code step of 4.2 mV, so the figure moved by about 2% with the last code step.
+     - minor
+     - The controller holds the bridge closed on the final code for 8 cycles and raises ``cal_done`` as it opens. Calibration takes 152 cycles, 1.92 us. Without this, ``vc`` would also take about 1 us after ``cal_done`` to reach the code's voltage in the product.
+     - ``whole`` prints ``cal_time_us`` and ``cal_shift_pct`` at every corner. ``make logic-cases`` counts ``cal_done`` at edge 154.

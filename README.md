@@ -7,7 +7,7 @@ LOWBIQ is a self-calibrating 20 MHz, Q = 1 universal biquad on SKY130 at 1.8 V, 
   vin2 -> vn   |                          +-> comparator <-- vcm (through 0.6 kOhm and 4.8 pF)
   out  -> vp --+ OTA -> z --+-- buffer(-1) -> wn -- vcr -- out         | cmp
   vin3 --||C2---------------+                       | vc               v
-        ibias -> bias -> tail, buffer gate    bootstrap and bridge <-- tune_dac <-- code[5:0] <-- lowbiq_cal
+        ibias -> bias -> followers, buffer    bootstrap and bridge <-- tune_dac <-- code[5:0] <-- lowbiq_cal
 ```
 
 | Response | vin1 | vin2 | vin3 |
@@ -22,33 +22,37 @@ vin2 is a gate and sits at vcm. vin1 and vin3 drive 4.8 pF directly and need a l
 
 ## Results
 
-Every figure below is from the schematic, with kit devices, junction areas and estimated wire loads, at the five corners of the locked limits (tt at 1.8 V and 27 C, ss at 1.71 V with high R and C at -40 C and 85 C, ff at 1.89 V with low R and C at -40 C and 85 C). None is from an extracted layout yet, because the core is not drawn. The run that made them is `signoff run signoff/lowbiq.toml`, as `make test` calls it.
+Every figure below is from the schematic, with kit devices, junction areas and estimated wire loads. None is from an extracted layout yet, because the core is not drawn. The corners are the five of the locked limits (tt at 1.8 V and 27 C, ss at 1.71 V with high R and C at -40 C and 85 C, ff at 1.89 V with low R and C at -40 C and 85 C) and `ss_low_rc_cold`, slow transistors with low R and C at 1.71 V and -40 C, a crossing of the ranges that we keep as a corner. The run that made them is `signoff run signoff/lowbiq.toml`, as `make test` calls it.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| function_tt, low-pass lag at 20 MHz after calibration | 80 to 100 deg at tt | 94.3 deg | tt | met |
-| function, the same over corners | 80 to 100 deg | 87.3 to 94.3 deg | ff_hot, tt | met |
-| f0 after calibration | 19 to 21 MHz | 19.54 to 20.86 MHz | tt, ff_cold | met |
-| f0 with mismatch, ten fixed samples | 19 to 21 MHz | 18.94 to 20.74 MHz, one sample outside | tt | open |
-| f0 at code 0 (span_low) | 16 MHz at most | 14.59 MHz | ff_cold | met |
-| f0 at code 63 (span_high) | 24 MHz at least | 25.10 MHz | ss_hot | met |
-| Q | 0.75 to 1.33 | 0.89 to 1.10 | ss_cold, ff_hot | met |
-| THD at 5 MHz | -30 dBc at most | -40.9 dBc | ff_cold | met |
-| output noise | 250 uV at most | 143 uV | ff_hot | met |
-| calibration time | 2 us at most | 1.72 us | all | met |
-| total power | 1.3 mW at most, tt | 1.23 mW | tt | met |
-| loop phase margin (stability) | 40 deg at least | 48.5 deg | ff_hot | met |
-| start-up | 1 us at most | 0.079 us | ss_cold | met |
-| notch depth (stretch) | 30 dB at least | 16.7 dB | ff_hot | missed, does not gate |
-| f0 tight (stretch) | 19.4 to 20.6 MHz | 20.86 MHz | ff_cold | missed, does not gate |
+| function_tt, low-pass lag at 20 MHz after calibration | 80 to 100 deg at tt | 91.5 deg | tt | met |
+| function, the same over corners | 80 to 100 deg | 89.1 to 95.1 deg | ff_hot, ss_cold | met |
+| f0 after calibration | 19 to 21 MHz | 19.12 to 20.58 MHz | ss_cold, ss_low_rc_cold | met |
+| f0 with mismatch, ten fixed samples | 19 to 21 MHz | 19.30 to 20.13 MHz | tt | met |
+| f0 at code 0 (span_low) | 16 MHz at most | 15.00 MHz | ff_cold | met |
+| f0 at code 63 (span_high) | 24 MHz at least | 24.81 MHz | ss_hot | met |
+| Q | 0.75 to 1.33 | 0.91 to 1.14 | ss_cold, ff_cold | met |
+| THD at 5 MHz | -30 dBc at most | -37.6 dBc | ff_cold | met |
+| output noise | 250 uV at most | 123 uV | ff_hot | met |
+| calibration time | 2 us at most | 1.92 us | all | met |
+| total power | 1.3 mW at most, tt | 1.08 mW | tt | met |
+| loop phase margin (stability) | 40 deg at least | 46.3 deg | ff_cold | met |
+| start-up | 1 us at most | 0.088 us | ss_cold | met |
+| notch depth (stretch) | 30 dB at least | 15.9 dB | ff_hot | missed, does not gate |
+| f0 tight (stretch) | 19.4 to 20.6 MHz | 19.12 MHz | ss_cold | missed, does not gate |
 | model f0, logic bench, reset test, setup and hold slack, routing | | | | not built yet |
 | acquisition (our own row), `cal_err` after calibration | 0 | 0 | all | met |
-| bootstrap_charge (our own row), vc against the DAC at the decision edges | -5 to 5 mV | -1.5 to 3.1 mV | ss_cold, ff_cold | met |
-| cal_shift (our own row), large against small-signal f0 | -3.4 to 6.6% | -1.6 to 5.1% | ff_hot, ss_cold | met |
+| bootstrap_charge (our own row), vc against the DAC at the decision edges | -5 to 5 mV | 0.95 to 7.51 mV | ss_low_rc_cold, ff_cold | open |
+| cal_shift (our own row), large against small-signal f0 | -2 to 2% | -0.85 to 3.20% | ff_hot, ss_low_rc_cold | open |
 
-The f0 mismatch row stays open after three recorded attempts. Its cause is the dead band of the decision pairs, which the even harmonic at the decision edges and the OTA and comparator offsets set together (Design review, Findings on the plan, R1 and R5). In the sample outside, the first trial decided with vc 8.4 mV above code 32's DAC voltage, left by the step from the acquisition code, so that the most significant bit fell into that dead band (`doc/notes/decision_edges_bootstrap.md`).
+Calibration takes 152 cycles of the 80 MHz clock rather than the plan's 136. The first two trials keep the vc bridge closed for 12 cycles while the DAC settles from its largest steps, and the bridge holds vc on the final code for 8 cycles before `cal_done` rises. The controller adds one code to the code it finds, about 2.3% of f0, for the comparator's aperture delay (Design review, Cases from the third review, T1 and T5, and Review of the class AB stage, V8).
 
-Rows marked open are listed with their reasons in `signoff/pending`, which `make test` prints at its end.
+Power is averaged over four tone periods after `cal_done`, with the 100 mV calibration tone still on and 40 uA added for the controller's logic, which is not simulated. With the tone stopped the same sum reads 0.91 mW at tt (`power_idle_mw`, a figure no row holds).
+
+Two of our own rows are open. `cal_shift` misses at `ss_low_rc_cold`, where the inverting buffer compresses more than the class AB pair expands, and its best figure after the recorded attempts is 3.2% (note on the calibration point against the small-signal f0). f0 still lands at 20.58 MHz there. `bootstrap_charge` misses at ff_cold with 7.5 mV. There the figure rose with the class AB stage and the lvt plate switches, while f0 after calibration is 19.94 MHz, and we have not separated how much of it is charge and how much the bootstrap's even harmonic at the decision edges (note on vc at the decision edges).
+
+Rows marked open are listed with their reasons in `signoff/pending`, which `make test` prints at its end. The six crossings of the specification's ranges are run once, outside CI, by `make crossings` (`doc/crossings.rst`).
 
 ## Running
 
@@ -61,7 +65,7 @@ The project needs `signoff`, the sign-off command installed on the chip machine 
 | `make blocks` | the block benches at every corner: VDIBA operating point, large-signal swing, comparator (also with 10 mismatch samples) and tune DAC |
 | `make crossings` | every bench once at the six crossings of the specification's ranges and the block benches at the five corners, then `doc/crossings.rst`. `make test` does not run it |
 
-One `whole` run at tt takes 56 s of wall time on one core (`signoff sim signoff/lowbiq.toml whole --corner tt`, timed with `/usr/bin/time`). The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took 2 min 42 s on the machine's 8 cores, 2 min 28 s of it in the spec check of `signoff run`.
+One `whole` run at tt takes 87 s of wall time on one core (`signoff sim signoff/lowbiq.toml whole --corner tt --samples 0`, timed with `/usr/bin/time`). `make crossings` took 10 min 14 s, three runs at a time. The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took 2 min 42 s on the machine's 8 cores, 2 min 28 s of it in the spec check of `signoff run`.
 
 ## Tree
 

@@ -18,4 +18,4 @@ A small deck with the controller alone also read code 000000 in a second transie
 - The THD transient releases the hold at 5 ns. Its `trim` starts at the complement of the found code and steps to the code at 1 ns, so that every bit is reported, and from the release on the code reaches the output cells through the controller.
 - The bench prints the code found (`code_found`), the lowest and highest code at the output cells from 6 ns to the end of the THD transient (`code_thd_min`, `code_thd_max`), and the code there at its end (`code_ac`).
 
-AC and noise have no transient, so they still run on the held code. All four figures are 30 at tt and 45 at ss_cold (`signoff sim signoff/lowbiq.toml whole --corner tt --samples 0`, and the same with `--corner ss_cold`). The controller's own path from `trim` to `code` with `cal_en` low is also shown by the Icarus bench (`make logic-cases`, case `cal_en low`).
+AC and noise have no transient, so they still run on the held code. All four figures agree at each of the six corners (`signoff sim signoff/lowbiq.toml whole --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold`). The controller's own path from `trim` to `code` with `cal_en` low is also shown by the Icarus bench (`make logic-cases`, case `cal_en low`).

@@ -1,4 +1,4 @@
-# Crossings: first run on the doublet VDIBA
+# Crossings: runs on the doublet and the class AB VDIBA
 
 We ran every bench once at the six crossings of the specification's ranges with `make crossings`, on the design with the multi-tanh doublet VDIBA. The tables are in `doc/crossings.rst`, and the figures below are from that run (`signoff sim signoff/crossings/lowbiq.toml BENCH --corner CORNER --out build/crossings/BENCH/CORNER`, with `--samples 0` for `whole`).
 
@@ -30,4 +30,24 @@ Every tap is monotonic, code 0 sits 16 to 27 mV above the bottom replica and cod
 
 ## Rerun
 
-`make crossings` reruns every bench and rewrites `doc/crossings.rst`, judging each block against the corners of the same run. The block rules name the figures they read (`tail_v`, `m5_gate_v`, `lag_vcr_shift_deg`, `aperture_ps`, `kick_residue_mv`, `decision_ps` and the DAC's figures) in `doc/crossings.tcl`. A bench that stops printing one of them shows as "no" that figure in the table, and the rule must then name its successor.
+`make crossings` reruns every bench and rewrites `doc/crossings.rst`, judging each block against the corners of the same run. The block rules name the figures they read (`source_v`, `m5_gate_v`, `lag_vcr_shift_deg`, `aperture_ps`, `kick_residue_mv`, `decision_ps` and the DAC's figures) in `doc/crossings.tcl`. A bench that stops printing one of them shows as "no" that figure in the table, and the rule must then name its successor.
+
+## Second run, on the class AB VDIBA
+
+`make crossings` ran again after the VDIBA's input stage became the class AB pair and the controller took its longer first two trials and its added code. The block benches and the other row benches ran in that `make crossings` (10 min 14 s, three at a time). The six `whole` runs were repeated once the controller also held `vc` on the final code before `cal_done` and `cal_shift` had its 2% band, with `make -j 3 -O crossing/whole/CROSSING ...` for the six crossings and then `make crossings-table`.
+
+| Crossing | code | f0 (MHz) | Q | `cal_shift_pct` | `vc_decision_mv` | THD (dBc) | noise (uV) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_high_supply | 32 | 19.48 | 0.95 | -0.53 | 2.91 | -43.2 | 86.6 |
+| ff_hot_low_supply | 27 | 19.73 | 1.11 | -0.76 | 4.85 | -42.7 | 123.7 |
+| ss_low_rc_cold | 32 | 20.58 | 1.02 | 3.20 | 0.95 | -40.7 | 80.1 |
+| ss_low_rc_hot | 33 | 19.64 | 1.09 | -0.50 | 3.66 | -42.2 | 119.8 |
+| ff_high_rc_cold | 28 | 20.18 | 0.98 | -1.50 | 5.67 | -44.8 | 90.1 |
+| ff_high_rc_hot | 36 | 20.21 | 0.98 | -0.03 | 4.96 | -52.6 | 121.9 |
+
+f0 now lies between 19.48 and 20.58 MHz at every crossing, and `ss_low_rc_hot`, which came within 0.1% of the limit on the doublet, reads 19.64 MHz. Calibration takes 1.92 us at each. Two of our own rows miss:
+
+- `cal_shift` at `ss_low_rc_cold` (3.2% against 2%), which is already a corner of `signoff/lowbiq.toml` and open there. The `swing` bench shows the same case, 3.5 degrees of lag growth with the vcr.
+- `bootstrap_charge` at `ff_high_rc_cold` (5.67 mV against 5 mV). The same row misses at the ff_cold corner (7.5 mV), and both are listed in `signoff/pending`.
+
+The table also marks `swing` at `ss_cold_high_supply` and `ff_high_rc_cold`, where the lag grows by -0.36 and -1.13 degrees against at least -0.32 degrees at the corners. Both are expansion of about 1% of f0 or less, and `cal_shift_pct` is -0.53% and -1.50% there. The comparator's clk-to-aperture delay sits 1.5 to 1.8 ps outside the corners' range at three crossings, as in the first run, which moves f0 by about 0.01%. Neither is a row, and we changed nothing for them.

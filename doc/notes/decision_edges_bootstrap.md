@@ -114,3 +114,9 @@ The smallest mend we see is in the controller's schedule. The first two trials, 
 With the first two trials lengthened, `vc_decision_worst_mv` reads 2.1 to 6.6 mV over the mismatch samples and 3.6 to 10.6 mV over the corners, the largest still the first trial at ss_cold. At ss_low_rc_cold f0 stays outside its limit for the compression of the first landing's review (L1, `cal_shift_pct` 11.6%), which the schedule does not touch. The Icarus cases in `make logic-cases` count `cal_done` at edge 138 and would need the new count.
 
 The schedule buys time for a slow DAC rather than speeding it up. A faster tap and switch tree, or a wider bridge switch, would shorten the 27 ns at tt and the longer settling at ss_cold, but the bridge switches were kept small for charge injection on `vc`, and we have not run either. The first pair of every trial, which fires before the plates return, is left as it is.
+
+## Fix
+
+The controller now runs the first two trials for 24 cycles with the bridge closed for steps 0 to 11. Together with the 8 cycles that now hold `vc` on the final code before `cal_done`, calibration takes 152 cycles (1.92 us). We first tried a wider bridge switch on the class AB design, a 2 um pfet in place of the 0.42 um one, in an edited copy that was not kept. It brought `vc` onto the DAC node before the bridge opened, but the DAC node itself was still falling. At ss_cold `vdac` moved from 1.557 V to 1.505 V between 10 and 90 ns after the step, so the string, loaded by the 1.7 pF on `vc`, is the slow part. The first trial's `vc_decision_worst_mv` at ss_cold went from 27.8 to 22.3 mV with the wider switch and to 15.1 mV with the longer trials and the switch as it was, and the codes found did not change in either (`signoff sim signoff/lowbiq.toml whole --samples 0 --corner tt,ss_cold,ss_low_rc_cold -j 3`, on each variant). We kept the switch small and the longer trials. The f0 mismatch row is met with them, 19.30 to 20.13 MHz over the ten samples at tt, together with the class AB VDIBA and the controller's added code (note on the calibration point against the small-signal f0).
+
+On the class AB design `bootstrap_charge` reads 7.5 mV at ff_cold, outside its 5 mV, while f0 after calibration there is 19.94 MHz. With the doublet and regular plate switches the same figure was 3.1 mV. The even harmonic of the bootstrap at the decision edges enters the figure as well as charge, as the table above shows for ff_cold, and we have not separated the two on the new design. The row is listed as open.

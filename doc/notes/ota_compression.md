@@ -84,7 +84,21 @@ From `signoff sim signoff/lowbiq.toml whole --samples 0 --corner tt,ss_cold,ss_h
 
 The analog supply at tt falls from 1.153 to 1.033 mW. The loop's phase margin is 46.3 degrees or more, code 0 stays under 15.0 MHz and code 63 over 24.8 MHz at the eleven corners, and `vdiba_op` with ten samples at tt gives an offset sigma of 1.28 mV (2.64 mV before, 1.5 to 1.9 mV with seeds 2 to 4 against 1.4 to 2.2 mV before).
 
+## Controller after the change
+
+With the compression gone, the code found put f0 low at every corner. The comparator decides 210 to 380 ps after its clock edge (design review, R8), which lowers f0 by 1.4 to 2.4%, and the first trial decided with `vc` up to 28 mV above the DAC at ss_cold (note on vc at the decision edges). With both, `whole` gave f0 of 19.24 MHz at tt and 18.79 MHz at ss_cold. The controller now keeps the bridge closed for 12 cycles in its first two trials, adds one code to the code it finds (`CODE_OFFSET` in `lowbiq_cal`), where it used to take one off, and holds `vc` on the final code for 8 cycles before `cal_done`. The string is geometric, so the added code raises f0 by about 2.3% at every corner.
+
+| Corner | code | f0 (MHz) | `cal_shift_pct` | `lp_phase_deg` |
+|---|---|---|---|---|
+| tt | 30 | 19.58 | -0.81 | 91.5 |
+| ss_cold | 42 | 19.12 | 0.48 | 95.1 |
+| ss_hot | 47 | 19.57 | 0.41 | 92.8 |
+| ff_cold | 13 | 19.94 | 0.25 | 90.7 |
+| ff_hot | 20 | 19.97 | -0.85 | 89.1 |
+| ss_low_rc_cold | 32 | 20.58 | 3.20 | 90.4 |
+
+These come from `signoff sim signoff/lowbiq.toml whole --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold -j 4`. The ten mismatch samples at tt (`signoff sim signoff/lowbiq.toml whole --corner tt --samples 10 -j 4`) give f0 from 19.30 to 20.13 MHz, against 18.94 to 20.74 MHz with the doublet, so the f0 mismatch row is met. Across them `cal_shift_pct` runs from -1.90 to 0.16%.
+
 ## What is left
 
-- `ss_low_rc_cold` still lags 3.5 degrees more at 100 mV than at 10 mV. There ss, 1.71 V and -40 C leave the buffer least current, and low capacitance raises Q and the swing, and the buffer's compression grows faster with swing than the pair's expansion. A denser or sparser pair moves every corner together and leaves this gap near 3.5 degrees.
-- The remaining `cal_shift_pct` is now negative at five corners. The controller still takes one code, about 1.6%, off the code it finds, which was chosen for the doublet's positive shift. With both, f0 lands at 18.45 to 19.87 MHz, below 19 MHz at tt, ss_cold and ss_hot. The dead band of the decision pairs adds to that (`decision_mean_mv` 5.6 to 13.1 mV against 3.7 to 10.9 mV before, likely because the swing is no longer compressed). An exploratory rerun of the same six `whole` decks with ngspice, against a controller library built from a copy with `CORRECTION` = 0 and not kept, gave f0 of 18.92 to 20.01 MHz and `cal_shift_pct` of -1.35% to +2.52%. ss_cold still lands low there, with the large-signal lag at 95.7 degrees after calibration, which is the dead band's doing.
+`ss_low_rc_cold` still lags 3.5 degrees more at 100 mV than at 10 mV, and `cal_shift_pct` there is 3.2%, outside the 2% of the `cal_shift` row. There ss, 1.71 V and -40 C leave the buffer least current, and low capacitance raises Q and the swing, and the buffer's compression grows faster with swing than the pair's expansion. A denser or sparser pair moves every corner together and leaves this gap near 3.5 degrees (attempts 4, 5 and 10), and 50% more buffer current took only 2.3 of the buffer's 9.2 degrees away (cause as measured, above). The row stays open with 3.2% as its best figure. A buffer that stays linear down to a few uA of M6 current, or more buffer current at the cold corners alone, are the ways we see.

@@ -35,3 +35,7 @@ Over the four releases `cal_shift_pct` is 1.33 to 1.64% before and 1.83 to 1.99%
 ## Cost
 
 Run together on the shared machine, one `whole` run at tt took 101 s of wall time with the old bench and 106 s with this one (`/usr/bin/time signoff sim ... whole --corner tt --samples 0`). The longer calibration transient and the 100 ns added before the THD tone make the difference.
+
+## With the class AB VDIBA
+
+The same four releases on the class AB VDIBA, with the controller's longer first two trials, its added code and its 8 cycles on the final code (`signoff sim signoff/lowbiq.toml whole --corner tt --samples 0 --at release=43.3n,55.8n,68.3n,80.8n -j 4`), give `power_mw` of 1.0808, 1.0855, 1.0836 and 1.0832 mW, a spread of 0.44%. The release at 55.8 ns calibrates to code 29 and the others to code 30, so part of that spread is the code. `power_idle_mw` reads 0.910 mW at all four. The calibration transient now runs to 2.35 us, because `cal_done` comes 200 ns later than before.
