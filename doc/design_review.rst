@@ -29,7 +29,7 @@ Findings on the plan
      - Veff at 20 MHz does not cancel over corners, so code 63 misses 24 MHz at slow-hot and code 0 misses 16 MHz at fast-cold.
      - fatal
      - Five corners, a geometric string in channel conductance and a bottom tap near Vt.
-     - ``span`` at the six corners: code 0 gives 15.0 MHz at ff_cold and code 63 gives 24.8 MHz at ss_hot. ``make crossings`` runs ``span`` and ``whole`` at six crossings of the supply, temperature and passive ranges as well (``doc/crossings.rst``).
+     - ``span`` at the six corners: code 0 gives 15.0 MHz at ff_cold and code 63 gives 24.8 MHz at ss_hot. ``make crossings`` runs ``span`` and ``whole`` at six crossings of the supply, temperature and passive ranges as well (Range crossings).
    * - R4
      - An nfet_01v8 pair leaves no tail headroom at ss_cold.
      - fatal

@@ -52,7 +52,7 @@ Power is averaged over four tone periods after `cal_done`, with the 100 mV calib
 
 Two of our own rows are open. `cal_shift` misses at `ss_low_rc_cold`, where the inverting buffer compresses more than the class AB pair expands, and its best figure after the recorded attempts is 3.2% (note on the calibration point against the small-signal f0). f0 still lands at 20.58 MHz there. `bootstrap_charge` misses at ff_cold with 7.5 mV. There the figure rose with the class AB stage and the lvt plate switches, while f0 after calibration is 19.94 MHz, and we have not separated how much of it is charge and how much the bootstrap's even harmonic at the decision edges (note on vc at the decision edges).
 
-Rows marked open are listed with their reasons in `signoff/pending`, which `make test` prints at its end. The six crossings of the specification's ranges are run once, outside CI, by `make crossings` (`doc/crossings.rst`).
+Rows marked open are listed with their reasons in `signoff/pending`, which `make test` prints at its end. The six crossings of the specification's ranges are run once, outside CI, by `make crossings`, whose results are on the page Range crossings.
 
 ## Running
 
@@ -65,7 +65,7 @@ The project needs `signoff`, the sign-off command installed on the chip machine 
 | `make blocks` | the block benches at every corner: VDIBA operating point, large-signal swing, comparator (also with 10 mismatch samples) and tune DAC |
 | `make crossings` | every bench once at the six crossings of the specification's ranges and the block benches at the five corners, then `doc/crossings.rst`. `make test` does not run it |
 
-One `whole` run at tt takes 87 s of wall time on one core (`signoff sim signoff/lowbiq.toml whole --corner tt --samples 0`, timed with `/usr/bin/time`). `make crossings` took 10 min 14 s, three runs at a time. The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took 2 min 42 s on the machine's 8 cores, 2 min 28 s of it in the spec check of `signoff run`.
+One `whole` run at tt takes 87 s of wall time on one core (`signoff sim signoff/lowbiq.toml whole --corner tt --samples 0`, timed with `/usr/bin/time`). `make crossings` took 10 min 14 s, three runs at a time. The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took 5 min 23 s on the machine's 8 cores, 5 min 3 s of it in the spec check of `signoff run`.
 
 ## Tree
 
