@@ -108,8 +108,8 @@ module lowbiq_cal #(
   assign trial_bit = START_CODE >> trial;
   assign decided   = (tally_next > 3'sd0) ? (code_reg & ~trial_bit) : code_reg;
 
-  // The first two trials step the DAC by 16 codes or more from the acquisition code. With vc's
-  // 1.7 pF on it the string settles too slowly for 8 cycles, so their bridge stays closed for 12.
+  // The first two trials make the DAC's largest steps, 31 and 16 codes. Loaded by the 1.7 pF on vc,
+  // the string settles too slowly for 8 cycles, so their bridge stays closed for 12.
   assign bridge_last = (state == TRIAL && trial < LONG_TRIALS) ? BRIDGE_LAST + LONG_EXTRA : BRIDGE_LAST;
   assign trial_last  = (trial < LONG_TRIALS) ? TRIAL_LAST + LONG_EXTRA : TRIAL_LAST;
 
