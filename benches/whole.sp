@@ -137,18 +137,10 @@ setplot tran1
 * so trim is set only for the THD transient below.
 alter vcalen dc = 0
 alter vhold dc = 1
-let t = b5*supply
-alter vheld5 dc = $&t
-let t = b4*supply
-alter vheld4 dc = $&t
-let t = b3*supply
-alter vheld3 dc = $&t
-let t = b2*supply
-alter vheld2 dc = $&t
-let t = b1*supply
-alter vheld1 dc = $&t
-let t = b0*supply
-alter vheld0 dc = $&t
+foreach bit 5 4 3 2 1 0
+  let t = b{$bit}*supply
+  alter vheld{$bit} dc = $&t
+end
 op
 print v(xdut.vdac) v(xdut.xcore.vc) v(vcm)
 
@@ -206,24 +198,11 @@ setplot tran1
 alter vin2 acmag = 0
 alter @vin2[sin] = [ 0 0.05 5meg 100n ]
 alter @vhold[pwl] = [ 0 1 5n 1 5.1n 0 ]
-let t = b5*supply
-let u = supply - t
-alter @vtrim5[pwl] = [ 0 $&u 1n $&u 1.1n $&t ]
-let t = b4*supply
-let u = supply - t
-alter @vtrim4[pwl] = [ 0 $&u 1n $&u 1.1n $&t ]
-let t = b3*supply
-let u = supply - t
-alter @vtrim3[pwl] = [ 0 $&u 1n $&u 1.1n $&t ]
-let t = b2*supply
-let u = supply - t
-alter @vtrim2[pwl] = [ 0 $&u 1n $&u 1.1n $&t ]
-let t = b1*supply
-let u = supply - t
-alter @vtrim1[pwl] = [ 0 $&u 1n $&u 1.1n $&t ]
-let t = b0*supply
-let u = supply - t
-alter @vtrim0[pwl] = [ 0 $&u 1n $&u 1.1n $&t ]
+foreach bit 5 4 3 2 1 0
+  let t = b{$bit}*supply
+  let u = supply - t
+  alter @vtrim{$bit}[pwl] = [ 0 $&u 1n $&u 1.1n $&t ]
+end
 save v(out) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd) i(vddd)
 tran 100p 700n 0 250p
 
