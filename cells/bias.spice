@@ -16,7 +16,4 @@ XMB5 vb5 ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3 ad=4.64 as=6.96 pd=
 XCB5 vb5 vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCBT ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* ESTIMATED WIRE LOADS
-* estimated wire load, removed once the core is drawn
-Cwvb5 vb5 vss 10f
 .ends bias

@@ -12,7 +12,10 @@ xclock_p2 clk_fire clk_bar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.
 * trades the early difference (offset) against the late one (residue). At tt, 1.66 kOhm gives 0.03 mV and
 * -1.7 mV, 0.6 kOhm 0.3 mV and -0.07 mV.
 xref_res ref ref_filtered vss sky130_fd_pr__res_high_po_2p85 l=3 $ 0.6 kOhm, least offset plus residue
-xref_cap ref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=49 l=49 $ 4.8 pF, matches C1 on out
+xref_cap_a ref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33 $ the unit of C1, so the reference sees the 4.8 pF of out
+xref_cap_b ref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
+xref_cap_c ref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
+xref_cap_d ref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
 
 * INPUT PAIR
 xinput_in drain_in in tail vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 32 um2, 0.86 mV of the 1 mV offset sigma
@@ -49,14 +52,5 @@ xclear_n1 q clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xclear_n2 q q_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirrors xset_n2
 xclear_p1 clear_stack clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirrors xset_p1
 xclear_p2 q q_bar clear_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirrors xset_p2
-
-* WIRES
-cwire_clk_fire clk_fire vss 2f $ estimated wire load
-cwire_drain_in drain_in vss 0.5f $ estimated wire load
-cwire_drain_ref drain_ref vss 0.5f $ estimated wire load
-cwire_latch_in latch_in vss 1f $ estimated wire load
-cwire_latch_ref latch_ref vss 1f $ estimated wire load
-cwire_ref_filtered ref_filtered vss 1f $ estimated wire load
-cwire_q q vss 1f $ estimated wire load
 
 .ends comparator

@@ -5,9 +5,16 @@ xbias ibias vcm vb5 vdd vss bias
 xvdiba out vin2 z wn ibias vb5 vdd vss vdiba
 
 * FILTER CAPACITORS
-* 4.8 pF each; the signal node takes the top plate, the bottom plate's parasitic goes to the driven pin
-XC1 out vin1 sky130_fd_pr__cap_mim_m3_1 w=48.85 l=48.85
-XC2 z vin3 sky130_fd_pr__cap_mim_m3_1 w=48.85 l=48.85
+* 4.8 pF each, as four units of 1.2 pF, since the MIM generator draws at most 30 um a side. The signal
+* node takes the top plate and the driven pin takes the bottom plate's parasitic.
+XC1A out vin1 sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
+XC1B out vin1 sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
+XC1C out vin1 sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
+XC1D out vin1 sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
+XC2A z vin3 sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
+XC2B z vin3 sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
+XC2C z vin3 sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
+XC2D z vin3 sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
 
 * TRIODE RESISTOR
 * body is an isolated p-well on vcm; W/L 28 centres the span on the doublet's gm, so that code 0 stays
@@ -48,12 +55,4 @@ XIPP park_b boot_park vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 * COMPARATOR
 xcmp out vcm clk cmp_en cmp vdd vss comparator
 
-* ESTIMATED WIRE LOADS
-* estimated wire load, removed once the core is drawn
-Cwout out vss 30f
-Cwz z vss 20f
-Cwwn wn vss 20f
-Cwvc vc vss 5f
-Cwpo plate_out vss 5f
-Cwpw plate_wn vss 5f
 .ends lowbiq_core

@@ -34,14 +34,4 @@ XM4 z dia vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.5 nf=2 ad=1.218 as=2.436
 XM6 wn z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.5 $ 300 uA, 15 times the replica in bias
 XM5 vss vb5 wn wn sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.5 $ matches XM6
 
-* ESTIMATED WIRE LOADS
-* estimated wire load, removed once the core is drawn
-Cwz z vss 15f
-Cwwn wn vss 20f
-Cwsp source_p vss 10f
-Cwsn source_n vss 10f
-Cwlp loop_p vss 5f
-Cwln loop_n vss 5f
-Cwdia dia vss 10f
-Cwpb pbias vss 5f
 .ends vdiba
