@@ -1,0 +1,22 @@
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 900
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+
+# Fill the picture with the layout at the drawing's aspect ratio
+box = view.active_cellview().cell.dbbox()
+height = max(200, int(width * box.height() / box.width()))
+view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
+view.save_image(png, width, height)
