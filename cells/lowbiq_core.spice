@@ -23,7 +23,9 @@ XMR wn vc out vcm sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd
 
 * GATE FEED
 * 200 kOhm with 0.85 pF on vc puts the bootstrap corner near 1 MHz, 14 dB below the 5 MHz THD tone
-XRB vdac vc vss sky130_fd_pr__res_high_po w=0.35 l=215
+* Drawn as a snake that Magic extracts as one res_high_po_0p35. That model gives 239.6 kOhm at the
+* 215 um the generic model was sized with, so the length is 188.19 um, the generic 209.9 kOhm at tt.
+XRB vdac vc vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=188.19
 * minimum switches, so that the charge they inject on opening stays under 0.5 mV on vc
 XSBN vdac vc_bridge vc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSBP vdac bridge_b vc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
