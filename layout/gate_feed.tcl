@@ -146,7 +146,6 @@ proc group {names track {nwell 0}} {
     set last [lindex $names end]
     lassign $size($first) x1 half1
     lassign $size($last) x2 half2
-    set ring [expr {$x1 - $half1 - 0.085}]
     rect locali [expr {$x1 - 1.7}] [expr {$row - 0.085}] [expr {$x2 + $half2}] [expr {$row + 0.085}]
     li_tap [expr {$x1 - 1.5}] $row
     vwire metal1 [expr {$x1 - 1.5}] $row $track
@@ -201,7 +200,7 @@ foreach x {0.5 54.5} {
 
 # GATE RESISTOR
 # 16 fingers of 11.9 um, which Magic extracts as one res_high_po_0p35 of 188.19 um.
-lassign [place XRB sky130_fd_pr__res_high_po_0p35 8.565 2.9 l 11.9 nx 16 snake 1 guard 1 viagl 100] half_width height
+set half_width [lindex [place XRB sky130_fd_pr__res_high_po_0p35 8.565 2.9 l 11.9 nx 16 snake 1 guard 1 viagl 100] 0]
 set resistor_left [expr {8.565 - $half_width}]
 set resistor_right [expr {8.565 + $half_width}]
 set contact_y1 [expr {2.9 + 0.645}]
@@ -262,7 +261,7 @@ foreach x [list $plate_out_x $plate_wn_x] {
 # VCR IN ITS ISOLATED P-WELL
 # The p-well is the deep n-well's inside: an n-well ring on the deep n-well's edge, tied to vdd, and
 # the device's own guard ring as the p-well tap on vcm.
-lassign [place XMR sky130_fd_pr__nfet_01v8_lvt $centre [expr {$vcr_y - 4.13}] w 7 l 0.5 nf 2 topc 0 botc 1 guard 1 viagl 100] half_width height
+place XMR sky130_fd_pr__nfet_01v8_lvt $centre [expr {$vcr_y - 4.13}] w 7 l 0.5 nf 2 topc 0 botc 1 guard 1 viagl 100
 rect dnwell [expr {$centre - 3.55}] [expr {$vcr_y - 6.32}] [expr {$centre + 3.55}] [expr {$vcr_y + 6.32}]
 foreach {x1 y1 x2 y2} {-4.05 -6.82 4.05 -4.82  -4.05 4.82 4.05 6.82  -4.05 -4.82 -2.05 4.82  2.05 -4.82 4.05 4.82} {
     rect nwell [expr {$centre + $x1}] [expr {$vcr_y + $y1}] [expr {$centre + $x2}] [expr {$vcr_y + $y2}]
