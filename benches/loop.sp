@@ -22,7 +22,7 @@ xvdiba vp vin2 z wn ibias vb5 vdd 0 vdiba
 vbreak vp out 0 ac 0
 xc1 out 0 sky130_fd_pr__cap_mim_m3_1 w=48.85 l=48.85
 xc2 z 0 sky130_fd_pr__cap_mim_m3_1 w=48.85 l=48.85
-xmr wn vc out vcm sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xmr wn vc out vcm sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xrb vdac vc 0 sky130_fd_pr__res_high_po w=0.35 l=215
 xcbo vc out sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 xcbw vc wn sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14

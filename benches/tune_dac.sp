@@ -36,19 +36,19 @@ xbridgen vc vdda vdac 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 xfeed vdac vc 0 sky130_fd_pr__res_high_po_0p35 l=200
 * bootstrap capacitance, returned to ground because the channel it hangs on sits still at vcm
 xboot vc 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xvcr vcm vc vcm vcm sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xvcr vcm vc vcm vcm sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * THRESHOLD REPLICA
 * vcr device at 10 mV drain-source, gate swept, for Vt by linear extrapolation of the conductance
 vdsvt dvt vcm 10m
 vgvt gvt 0 dc 0
-xvt dvt gvt vcm vcm sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xvt dvt gvt vcm vcm sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * CONDUCTANCE REPLICA
 * vcr device at 10 mV with its gate copied from vc, so the load above stays as drawn
 egate gg 0 vc 0 1
 vdsg dg vcm 10m
-xg dg gg vcm vcm sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xg dg gg vcm vcm sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ bibias vdd ibias i=20u*(temper+273.15)/300.15
 * DUT WITH THE FILTER LOOP CLOSED THROUGH A VCR AT ITS 20 MHZ GATE VOLTAGE
 xbias ibias vcm vb5 vdd 0 bias
 xv out vin2 z wn ibias vb5 vdd 0 vdiba
-xvcr wn vc out vcm sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xvcr wn vc out vcm sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 vvc vc vcm 0.63
 xc1 out 0 sky130_fd_pr__cap_mim_m3_1 w=49 l=49
 xc2 z 0 sky130_fd_pr__cap_mim_m3_1 w=49 l=49
@@ -24,7 +24,7 @@ rin2 vcmi vin2 50
 bibias_gm vdd ibias_gm i=20u*(temper+273.15)/300.15
 xbias_gm ibias_gm vcm vb5_gm vdd 0 bias
 xv_gm out_gm vin2_gm z_gm wn_gm ibias_gm vb5_gm vdd 0 vdiba
-xvcr_gm wn_gm vc_gm out_gm vcm sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xvcr_gm wn_gm vc_gm out_gm vcm sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 vvc_gm vc_gm vcm 0.63
 xc1_gm out_gm 0 sky130_fd_pr__cap_mim_m3_1 w=49 l=49
 vgm z_gm z_held 0

@@ -17,9 +17,10 @@ XC2C z vin3 sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
 XC2D z vin3 sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
 
 * TRIODE RESISTOR
-* body is an isolated p-well on vcm; W/L 28 centres the span on the doublet's gm, so that code 0 stays
-* under 16 MHz at ff_cold and code 63 over 24 MHz at ss_hot
-XMR wn vc out vcm sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+* body is an isolated p-well on vcm. W/L 32 puts code 63 over 24 MHz at ss_hot on the extracted core,
+* whose wiring and MIM plates lower f0 by about 6% against the schematic, and keeps code 0 under 16 MHz
+* at ff_cold.
+XMR wn vc out vcm sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * GATE FEED
 * 200 kOhm with 0.85 pF on vc puts the bootstrap corner near 1 MHz, 14 dB below the 5 MHz THD tone

@@ -8,7 +8,7 @@ set code0_g     155e-6  ;# keeps code 0 below 16 MHz at ff_cold with low C
 set total_ohm   38000.0 ;# about 10 uA from vdd - vbot
 set codes 64
 
-# Channel conductance of the vcr device at tt, fitted within 0.8% from -60 to 400 mV on an 8.7 um
+# Channel conductance of a 14 um vcr device at tt, fitted within 0.8% from -60 to 400 mV on an 8.7 um
 # copy and scaled to 14 um:
 # g = slope * knee * ln(1 + exp((veff - shift) / knee))
 set slope 7.594e-3
@@ -56,7 +56,7 @@ puts ".subckt tune_dac c5 c4 c3 c2 c1 c0 vdac vcm vdd vss"
 puts ""
 
 puts "* BOTTOM REPLICA"
-puts "* two copies of the vcr device in a p-well on vcm, so vbot follows vcm + Vt over corners"
+puts "* two 14 um devices like the vcr, in a p-well on vcm, so vbot follows vcm + Vt over corners"
 puts "* at 5 uA each they sit [format %.0f [expr {-1000.0 * $vbot_veff}]] mV below Vt at tt, under the lowest tap"
 puts "XMD1 vbot vbot vcm vcm sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16"
 puts "XMD2 vbot vbot vcm vcm sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16"

@@ -82,8 +82,8 @@ set bridge_b_gate_track 22.0
 # Tracks over the device row, for drains and sources
 set vss_track 29.6
 set vdd_track 30.4
-set vdac_track 31.2
-set vc_track 32.0
+set vc_track 31.2
+set vdac_track 32.0
 set bridge_b_track 32.8
 set park_b_track 33.6
 set vcm_track 34.4
@@ -93,8 +93,8 @@ set signal_track 36.0
 # Vertical wires through the gap in the middle of the device row
 set park_b_x 25.5
 set bridge_b_x 26.3
-set vc_x 27.1
-set vdac_x 27.9
+set vdac_x 27.1
+set vc_x 27.9
 set vss_x 28.7
 
 # Vertical wires from the top band
@@ -107,6 +107,9 @@ set plate_wn_x 47.0
 set capacitor_y 38.0
 set vc_y 39.3
 set vcr_y 45.27
+# The vcr's wells and tap ring are drawn from its half height, a finger width plus 1.26 um over two.
+set vcr_finger 8.0
+set vcr_half [expr {($vcr_finger + 1.26) / 2.0}]
 set top 56.0
 
 # RAILS
@@ -213,7 +216,7 @@ foreach {x net} [list [expr {$resistor_left + 0.74}] vdac [expr {$resistor_right
 vwire metal1 $resistor_left 1.0 4.0 0.23
 via metal1 metal2 $resistor_left 1.0
 
-# vdac on metal2 under the resistor, vc on metal1 over the other terminal
+# vdac on metal2 under the resistor, vc on metal2 above it and over vdac's riser
 via metal1 metal2 $terminal(vdac) 4.0
 hwire metal2 $terminal(vdac) $vdac_x 4.0
 via metal1 metal3 $vdac_x 4.0
@@ -221,8 +224,10 @@ vwire metal1 $vdac_x 4.0 $vdac_track
 via metal1 metal2 $vdac_x $vdac_track
 pin vdac metal3 [expr {$vdac_x - 0.6}] 0 [expr {$vdac_x + 0.6}] 4.25
 
-hwire metal1 $terminal(vc) $vc_x 4.5 0.3
-vwire metal1 $vc_x 4.5 [expr {$vcr_y - 4.13 + 0.51}]
+via metal1 metal2 $terminal(vc) 5.0
+hwire metal2 $terminal(vc) $vc_x 5.0 0.3
+via metal1 metal2 $vc_x 5.0
+vwire metal1 $vc_x 5.0 [expr {$vcr_y - $vcr_half + 0.51}]
 via metal1 metal2 $vc_x $vc_track
 via metal1 metal2 $vc_x $vc_y
 
@@ -261,14 +266,18 @@ foreach x [list $plate_out_x $plate_wn_x] {
 # VCR IN ITS ISOLATED P-WELL
 # The p-well is the deep n-well's inside: an n-well ring on the deep n-well's edge, tied to vdd, and
 # the device's own guard ring as the p-well tap on vcm.
-place XMR sky130_fd_pr__nfet_01v8_lvt $centre [expr {$vcr_y - 4.13}] w 7 l 0.5 nf 2 topc 0 botc 1 guard 1 viagl 100
-rect dnwell [expr {$centre - 3.55}] [expr {$vcr_y - 6.32}] [expr {$centre + 3.55}] [expr {$vcr_y + 6.32}]
-foreach {x1 y1 x2 y2} {-4.05 -6.82 4.05 -4.82  -4.05 4.82 4.05 6.82  -4.05 -4.82 -2.05 4.82  2.05 -4.82 4.05 4.82} {
+place XMR sky130_fd_pr__nfet_01v8_lvt $centre [expr {$vcr_y - $vcr_half}] w $vcr_finger l 0.5 nf 2 topc 0 botc 1 guard 1 viagl 100
+set dnwell_y [expr {$vcr_half + 2.19}]
+rect dnwell [expr {$centre - 3.55}] [expr {$vcr_y - $dnwell_y}] [expr {$centre + 3.55}] [expr {$vcr_y + $dnwell_y}]
+set ring_outer [expr {$vcr_half + 2.69}]
+set ring_inner [expr {$vcr_half + 0.69}]
+foreach {x1 y1 x2 y2} [list -4.05 -$ring_outer 4.05 -$ring_inner  -4.05 $ring_inner 4.05 $ring_outer  -4.05 -$ring_inner -2.05 $ring_inner  2.05 -$ring_inner 4.05 $ring_inner] {
     rect nwell [expr {$centre + $x1}] [expr {$vcr_y + $y1}] [expr {$centre + $x2}] [expr {$vcr_y + $y2}]
 }
-# N-tap ring 3.05 um and 5.82 um from the centre, contacts on the sides, corners left as plain tap
+# N-tap ring 3.05 um from the centre across and 1.69 um beyond the device's half height along, contacts
+# on the sides, corners left as plain tap
 set tap_x 3.05
-set tap_y 5.82
+set tap_y [expr {$vcr_half + 1.69}]
 foreach {x1 y1 x2 y2} [list -$tap_x -$tap_y $tap_x -$tap_y  -$tap_x $tap_y $tap_x $tap_y  -$tap_x -$tap_y -$tap_x $tap_y  $tap_x -$tap_y $tap_x $tap_y] {
     rect nsd [expr {$centre + $x1 - 0.085}] [expr {$vcr_y + $y1 - 0.085}] [expr {$centre + $x2 + 0.085}] [expr {$vcr_y + $y2 + 0.085}]
     rect locali [expr {$centre + $x1 - 0.085}] [expr {$vcr_y + $y1 - 0.085}] [expr {$centre + $x2 + 0.085}] [expr {$vcr_y + $y2 + 0.085}]
@@ -285,7 +294,7 @@ vwire metal1 $ring_x [expr {$vcr_y - $tap_y + 0.4}] [expr {$top - 1.0}] 0.23
 via metal1 metal2 $ring_x [expr {$top - 1.0}]
 
 # Gate pads joined under the device, on vc
-set gate_y [expr {$vcr_y - 4.13 + 0.51}]
+set gate_y [expr {$vcr_y - $vcr_half + 0.51}]
 rect metal1 [expr {$centre - 0.625}] [expr {$gate_y - 0.115}] [expr {$centre + 0.625}] [expr {$gate_y + 0.115}]
 
 # Guard ring to vcm
@@ -299,7 +308,7 @@ via metal1 metal3 $vcm_x 53.5
 pin vcm metal3 [expr {$vcm_x - 0.6}] 53.2 [expr {$vcm_x + 0.6}] $top
 
 # Outer strips on out, joined over the wells; the middle strip on wn goes up on metal2
-set strip_top [expr {$vcr_y + 4.13 - 0.475}]
+set strip_top [expr {$vcr_y + $vcr_half - 0.475}]
 foreach x [list [expr {$centre - 0.79}] [expr {$centre + 0.79}]] {
     rect metal1 [expr {$x - 0.115}] [expr {$strip_top - 0.1}] [expr {$x + 0.115}] 52.7
 }

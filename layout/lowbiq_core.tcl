@@ -56,7 +56,7 @@ proc centre {rectangle} {
 
 # WIRING
 # Horizontal runs are metal3 and vertical runs metal4, so that a riser crosses the buses without a contact.
-set riser_width 1.0
+set riser_width 0.8
 
 proc riser {x y1 y2} {
     global riser_width
@@ -70,14 +70,18 @@ proc via34 {x y} {
     stack metal3 metal4 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Riser from the top end of a block's metal3 pin up or down to a metal3 bus at height y.
-proc drop {rectangle y} {
+# Riser from the end of a block's metal3 pin up or down to a metal3 bus at height y. The arrays' top
+# plate pins already carry metal4 with their own via3, and a second via3 over theirs would break the
+# cut rules, so there the riser only overlaps their metal4.
+proc drop {rectangle y {pin_via 1}} {
     set x [centre $rectangle]
     set pin_y [expr {[lindex $rectangle 3] - 0.5}]
     if {$y < [lindex $rectangle 1]} {
         set pin_y [expr {[lindex $rectangle 1] + 0.5}]
     }
-    via34 $x $pin_y
+    if {$pin_via} {
+        via34 $x $pin_y
+    }
     riser $x $pin_y $y
     via34 $x $y
 }
@@ -109,12 +113,12 @@ set row_width [expr {$comparator_x + $comparator_width}]
 set row_height [expr {max($vdiba_height, $feed_height, $comparator_height)}]
 
 # CHANNEL
-set vdd_bus [expr {$row_height + 1.0}]
-set out_bus [expr {$row_height + 4.0}]
-set wn_bus [expr {$row_height + 6.4}]
-set vcm_bus [expr {$row_height + 8.8}]
-set z_jog [expr {$row_height + 11.2}]
-set capacitor_y [expr {$row_height + 14.0}]
+set vdd_bus [expr {$row_height + 2.0}]
+set out_bus [expr {$row_height + 4.8}]
+set wn_bus [expr {$row_height + 7.2}]
+set vcm_bus [expr {$row_height + 9.6}]
+set z_jog [expr {$row_height + 12.0}]
+set capacitor_y [expr {$row_height + 14.8}]
 lassign [block_size filter_capacitors] capacitor_width capacitor_height
 place filter_capacitors 0 $capacitor_y
 set core_width [expr {max($row_width, $capacitor_width)}]
@@ -122,13 +126,14 @@ set core_height [expr {$capacitor_y + $capacitor_height}]
 
 # SUPPLY
 # vss rails meet along the bottom edge, and each block's vdd rail climbs at both ends to the channel's
-# metal2 bus.
+# metal2 bus. The bus keeps clear of the rails, because a rail joined along its length to the bus
+# would be wide metal, whose larger spacing the blocks' own metal2 beside their rails does not keep.
 rect metal2 0 0 $core_width 2.0
-rect metal2 0 [expr {$vdd_bus - 1.0}] $core_width [expr {$vdd_bus + 1.0}]
+rect metal2 0 [expr {$vdd_bus - 0.8}] $core_width [expr {$vdd_bus + 0.8}]
 foreach cell {vdiba_bias gate_feed comparator} width [list $vdiba_width $feed_width $comparator_width] height [list $vdiba_height $feed_height $comparator_height] {
     set x [lindex $origin($cell) 0]
-    rect metal2 $x [expr {$height - 2.0}] [expr {$x + 2.0}] $vdd_bus
-    rect metal2 [expr {$x + $width - 2.0}] [expr {$height - 2.0}] [expr {$x + $width}] $vdd_bus
+    rect metal2 $x [expr {$height - 1.6}] [expr {$x + 1.6}] $vdd_bus
+    rect metal2 [expr {$x + $width - 1.6}] [expr {$height - 1.6}] [expr {$x + $width}] $vdd_bus
 }
 
 # SIGNAL BUSES
@@ -142,7 +147,7 @@ foreach cell {vdiba_bias gate_feed comparator} {
 foreach cell {vdiba_bias gate_feed} {
     drop [pin_at $cell wn] $wn_bus
 }
-drop [pin_at filter_capacitors out] $out_bus
+drop [pin_at filter_capacitors out] $out_bus 0
 
 # HIGH-IMPEDANCE NODES TO THEIR ARRAYS
 # z and ref_filtered run on metal4 above the buses and jog on metal3 under the arrays.
@@ -150,7 +155,7 @@ foreach {cell net} {vdiba_bias z comparator ref_filtered} {
     set from [pin_at $cell $net]
     set to [pin_at filter_capacitors $net]
     drop $from $z_jog
-    drop $to $z_jog
+    drop $to $z_jog 0
     rect metal3 [expr {min([centre $from], [centre $to]) - 0.5}] [expr {$z_jog - 0.5}] [expr {max([centre $from], [centre $to]) + 0.5}] [expr {$z_jog + 0.5}]
 }
 
@@ -177,7 +182,7 @@ port_on cmp_en metal3 [pin_at comparator cmp_en]
 port_on cmp metal3 [pin_at comparator cmp]
 pin out metal3 0 [expr {$out_bus - 0.6}] 2.0 [expr {$out_bus + 0.6}]
 pin vcm metal3 0 [expr {$vcm_bus - 0.6}] 2.0 [expr {$vcm_bus + 0.6}]
-pin vdd metal2 0 [expr {$vdd_bus - 1.0}] 2.0 [expr {$vdd_bus + 1.0}]
+pin vdd metal2 0 [expr {$vdd_bus - 0.8}] 2.0 [expr {$vdd_bus + 0.8}]
 pin vss metal2 0 0 2.0 2.0
 
 # PROBED NETS
