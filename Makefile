@@ -11,12 +11,12 @@ whole: cosim
 	signoff sim signoff/lowbiq.toml whole --corner tt --samples 0
 
 # TESTS
-test: cosim measure-tests logic-cases logic-reset logic-synth signoff pending
+test: cosim layout measure-tests logic-cases logic-reset logic-synth signoff pending
 
 measure-tests:
 	@for test in tests/measure/*.test; do tclsh $$test || exit 1; done
 
-signoff: cosim
+signoff: cosim layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \

@@ -1,10 +1,11 @@
 // Successive-approximation f0 calibration for the LOWBIQ biquad.
 `timescale 1ns / 1ps
 
-// The comparator decides 210 to 380 ps after its clock edge, so the code found puts f0 about 2% low.
-// The string is geometric, so adding one code raises f0 by about 2.3% at every corner.
+// On the extracted core the code found puts f0 3 to 4% low, from the comparator's 260 to 380 ps of
+// aperture delay and the few millivolts that vc carries above the DAC during the trials. The string is
+// geometric, so each code added raises f0 by 1.4 to 1.8% there.
 module lowbiq_cal #(
-  parameter int signed CODE_OFFSET = 1
+  parameter int signed CODE_OFFSET = 2
 ) (
   input  logic       clk, rst_n, cal_en, cmp,
   input  logic [5:0] trim,

@@ -1,0 +1,14 @@
+# Gate feed: the bridge's complement next to vc
+
+The first extraction of the core raised `vc_decision_mv` at tt from 4.09 mV on the schematic to 5.37 mV (`signoff sim signoff/lowbiq.toml whole --corner tt --samples 0`, with and without the layout). Among the wiring capacitances on `vc` in the extracted netlist, two come from nets that switch while `vc` floats on its 0.85 pF:
+
+| Net | first layout | now |
+|---|---|---|
+| `bridge_b` | 1.38 fF | 0.19 fF |
+| `park_b` | 0.54 fF | 0.45 fF |
+
+`bridge_b` rises by the supply when the bridge opens, and 1.38 fF of it puts about 2.8 mV on `vc` that the 200 kOhm path only slowly removes. In the gate feed's first layout the `vc` track ran between the `vdac` and `bridge_b` tracks over the device row, and `vc`'s riser ran beside `bridge_b`'s.
+
+To check that this coupling was the cause, we removed the two capacitors from a copy of the extracted netlist in a run folder and ran the same deck and post-processing by hand. `vc_decision_mv` fell to 2.98 mV, while the code found stayed 32 and f0 19.26 MHz. That run is not kept.
+
+The `vc` and `vdac` tracks have swapped places, so that `vc` lies between the quiet `vdd` and `vdac` tracks, and `vc`'s riser has moved to the far side of `vdac`'s. `vc` now leaves the gate resistor on metal2, crossing `vdac`'s riser. DRC and LVS stay clean (`signoff run signoff/core.toml --only drc,lvs,pex`).
