@@ -86,13 +86,8 @@ proc drop {rectangle y {pin_via 1}} {
     via34 $x $y
 }
 
-proc bus {net y x1 x2} {
+proc bus {y x1 x2} {
     rect metal3 $x1 [expr {$y - 0.6}] $x2 [expr {$y + 0.6}]
-}
-
-# Top-level port on a block's pin, labelled in the core itself.
-proc port_on {net layer rectangle} {
-    pin $net $layer {*}$rectangle
 }
 
 load lowbiq_core -force
@@ -119,10 +114,9 @@ set wn_bus [expr {$row_height + 7.2}]
 set vcm_bus [expr {$row_height + 9.6}]
 set z_jog [expr {$row_height + 12.0}]
 set capacitor_y [expr {$row_height + 14.8}]
-lassign [block_size filter_capacitors] capacitor_width capacitor_height
+set capacitor_width [lindex [block_size filter_capacitors] 0]
 place filter_capacitors 0 $capacitor_y
 set core_width [expr {max($row_width, $capacitor_width)}]
-set core_height [expr {$capacitor_y + $capacitor_height}]
 
 # SUPPLY
 # vss rails meet along the bottom edge, and each block's vdd rail climbs at both ends to the channel's
@@ -137,9 +131,9 @@ foreach cell {vdiba_bias gate_feed comparator} width [list $vdiba_width $feed_wi
 }
 
 # SIGNAL BUSES
-bus out $out_bus 0 $core_width
-bus wn $wn_bus 0 [expr {[centre [pin_at gate_feed wn]] + 1.0}]
-bus vcm $vcm_bus 0 $core_width
+bus $out_bus 0 $core_width
+bus $wn_bus 0 [expr {[centre [pin_at gate_feed wn]] + 1.0}]
+bus $vcm_bus 0 $core_width
 foreach cell {vdiba_bias gate_feed comparator} {
     drop [pin_at $cell out] $out_bus
     drop [pin_at $cell vcm] $vcm_bus
@@ -170,16 +164,17 @@ stack metal2 metal4 [expr {$ground_x - 0.5}] 0.5 [expr {$ground_x + 0.5}] 1.5
 rect metal2 $core_width 0 [expr {$ground_x + 0.5}] 2.0
 
 # PORTS
-port_on vin1 metal3 [pin_at filter_capacitors vin1]
-port_on vin3 metal3 [pin_at filter_capacitors vin3]
-port_on vin2 metal3 [pin_at vdiba_bias vin2]
-port_on ibias metal3 [pin_at vdiba_bias ibias]
-port_on vdac metal3 [pin_at gate_feed vdac]
-port_on vc_bridge metal3 [pin_at gate_feed vc_bridge]
-port_on boot_park metal3 [pin_at gate_feed boot_park]
-port_on clk metal3 [pin_at comparator clk]
-port_on cmp_en metal3 [pin_at comparator cmp_en]
-port_on cmp metal3 [pin_at comparator cmp]
+# The blocks' edge pins are labelled again in the core, which needs every port labelled in its top cell.
+pin vin1 metal3 {*}[pin_at filter_capacitors vin1]
+pin vin3 metal3 {*}[pin_at filter_capacitors vin3]
+pin vin2 metal3 {*}[pin_at vdiba_bias vin2]
+pin ibias metal3 {*}[pin_at vdiba_bias ibias]
+pin vdac metal3 {*}[pin_at gate_feed vdac]
+pin vc_bridge metal3 {*}[pin_at gate_feed vc_bridge]
+pin boot_park metal3 {*}[pin_at gate_feed boot_park]
+pin clk metal3 {*}[pin_at comparator clk]
+pin cmp_en metal3 {*}[pin_at comparator cmp_en]
+pin cmp metal3 {*}[pin_at comparator cmp]
 pin out metal3 0 [expr {$out_bus - 0.6}] 2.0 [expr {$out_bus + 0.6}]
 pin vcm metal3 0 [expr {$vcm_bus - 0.6}] 2.0 [expr {$vcm_bus + 0.6}]
 pin vdd metal2 0 [expr {$vdd_bus - 0.8}] 2.0 [expr {$vdd_bus + 0.8}]

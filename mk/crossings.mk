@@ -17,7 +17,7 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_ROWS),$(addprefix crossing/$(bench)/
 
 .PHONY: crossings crossings-table $(CROSSING_RUNS)
 
-crossings: cosim cells/tune_dac.spice
+crossings: cosim layout cells/tune_dac.spice
 	@mkdir -p build/crossings
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory -j 3 -O $(CROSSING_RUNS); \

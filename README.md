@@ -20,48 +20,71 @@ LOWBIQ is a self-calibrating 20 MHz, Q = 1 universal biquad on SKY130 at 1.8 V, 
 
 vin2 is a gate and sits at vcm. vin1 and vin3 drive 4.8 pF directly and need a low-impedance source (the benches use 50 Ohm).
 
+## Layout
+
+The core (`lowbiq_core`: the VDIBA, the bias, the vcr with its gate feed and bootstrap, C1, C2 and the comparator) is drawn in Magic from the kit's device generators. The tune DAC stays a schematic with its estimated wire loads. Each block has its own script under `layout/`, and `layout/lowbiq_core.tcl` places them and types the wires between them.
+
+![lowbiq_core](doc/lowbiq_core_layout.png)
+
+The three filter arrays sit in a row along the top, each as a 2 x 2 array of the same 24.33 um MIM unit: C2, C1 and the comparator's reference. Under them, from the left, are the VDIBA with its bias, the gate feed and the comparator, each under the array it connects to. The channel between the two rows carries `out`, `wn`, `vcm` and `vdd` on metal3 and metal2, and the risers cross it on metal4.
+
+- The OTA's input devices and followers are common-centroid rows (A B B A) with dummies at both ends, in a guard ring. The mirror is interdigitated and the follower current sources share one centroid.
+- The buffer's two devices sit side by side in the same orientation, each in its own n-well tied to its source.
+- The vcr sits in an isolated p-well on `vcm`, a deep n-well with its n-well ring on `vdd`, between the two bootstrap capacitors.
+- The comparator's input pair is common-centroid between dummies, its latch mirrored about the pair's axis inside a guard ring, and its clock logic along the bottom edge, away from `out` and the reference.
+
+The core measures 172 x 125 um, 21,504 um2 (`lowbiq_core.area_um2` of `signoff run signoff/core.toml`). That run finds no DRC error in Magic's full rules or the kit's KLayout deck, matches 80 devices and 14 ports in LVS, and extracts 1,582 fF of wiring. The picture is rendered from the built GDS by `make layout-png` (`layout/render.py`, KLayout through `$PYTHON_EXE`). Magic counts the metal4 over each MIM unit's top plate again as metal4 over metal3, so the extracted C1 and C2 read about 4.5% high (note on the gate feed and filter capacitors).
+
+`signoff/core.toml` holds the core alone. Its bench (`benches/core.sp`) drives the gate feed from a source behind 10 kOhm, searches the gate voltage that puts the low-pass lag at 90 degrees at 20 MHz, and reads f0 and Q there. Its two planted faults are a layout slip (the deep n-well left out under the vcr, caught by LVS as `vcm` shorted to the substrate) and a circuit slip drawn alike in layout and schematic (the buffer's XM5 well on `vdd`, caught by `core_f0`, 12.35 MHz at ss_cold).
+
 ## Results
 
-Every figure below is from the schematic, with kit devices, junction areas and estimated wire loads. None is from an extracted layout yet, because the core is not drawn. The corners are the five of the locked limits (tt at 1.8 V and 27 C, ss at 1.71 V with high R and C at -40 C and 85 C, ff at 1.89 V with low R and C at -40 C and 85 C) and `ss_low_rc_cold`, slow transistors with low R and C at 1.71 V and -40 C, a crossing of the ranges that we keep as a corner. The run that made them is `signoff run signoff/lowbiq.toml`, as `make test` calls it.
+The corners are the five of the locked limits (tt at 1.8 V and 27 C, ss at 1.71 V with high R and C at -40 C and 85 C, ff at 1.89 V with low R and C at -40 C and 85 C) and `ss_low_rc_cold`, slow transistors with low R and C at 1.71 V and -40 C, a crossing of the ranges that we keep as a corner. Every bench that instantiates the core simulates its extraction, with the DAC as a schematic. `loop` opens the filter at the OTA's `vp` gate, which is inside the core, so it keeps the schematic of the blocks, now without their estimated wire loads. The runs that made the figures are `signoff run signoff/lowbiq.toml` and `signoff run signoff/core.toml`, as `make test` calls them.
 
-| Row | Limit | Result | Where | Status |
-|---|---|---|---|---|
-| function_tt, low-pass lag at 20 MHz after calibration | 80 to 100 deg at tt | 91.5 deg | tt | met |
-| function, the same over corners | 80 to 100 deg | 89.1 to 95.1 deg | ff_hot, ss_cold | met |
-| f0 after calibration | 19 to 21 MHz | 19.12 to 20.58 MHz | ss_cold, ss_low_rc_cold | met |
-| f0 with mismatch, ten fixed samples | 19 to 21 MHz | 19.30 to 20.13 MHz | tt | met |
-| f0 at code 0 (span_low) | 16 MHz at most | 15.00 MHz | ff_cold | met |
-| f0 at code 63 (span_high) | 24 MHz at least | 24.81 MHz | ss_hot | met |
-| Q | 0.75 to 1.33 | 0.91 to 1.14 | ss_cold, ff_cold | met |
-| THD at 5 MHz | -30 dBc at most | -37.6 dBc | ff_cold | met |
-| output noise | 250 uV at most | 123 uV | ff_hot | met |
-| calibration time | 2 us at most | 1.92 us | all | met |
-| total power | 1.3 mW at most, tt | 1.08 mW | tt | met |
-| loop phase margin (stability) | 40 deg at least | 46.3 deg | ff_cold | met |
-| start-up | 1 us at most | 0.088 us | ss_cold | met |
-| notch depth (stretch) | 30 dB at least | 15.9 dB | ff_hot | missed, does not gate |
-| f0 tight (stretch) | 19.4 to 20.6 MHz | 19.12 MHz | ss_cold | missed, does not gate |
-| model f0, logic bench, reset test, setup and hold slack, routing | | | | not built yet |
-| acquisition (our own row), `cal_err` after calibration | 0 | 0 | all | met |
-| bootstrap_charge (our own row), vc against the DAC at the decision edges | -5 to 5 mV | 0.95 to 7.51 mV | ss_low_rc_cold, ff_cold | open |
-| cal_shift (our own row), large against small-signal f0 | -2 to 2% | -0.85 to 3.20% | ff_hot, ss_low_rc_cold | open |
+| Row | Limit | Result | Where | From | Status |
+|---|---|---|---|---|---|
+| function_tt, low-pass lag at 20 MHz after calibration | 80 to 100 deg at tt | 91.5 deg | tt | extracted core | met |
+| function, the same over corners | 80 to 100 deg | 88.9 to 93.9 deg | ff_hot, ss_cold | extracted core | met |
+| f0 after calibration | 19 to 21 MHz | 19.33 to 20.51 MHz | ss_cold, ss_low_rc_cold | extracted core | met |
+| f0 with mismatch, ten fixed samples | 19 to 21 MHz | 19.66 to 20.62 MHz | tt | extracted core | met |
+| f0 at code 0 (span_low) | 16 MHz at most | 15.23 MHz | ff_cold | extracted core | met |
+| f0 at code 63 (span_high) | 24 MHz at least | 24.29 MHz | ss_hot | extracted core | met |
+| Q | 0.75 to 1.33 | 0.88 to 1.12 | ss_cold, ff_cold | extracted core | met |
+| THD at 5 MHz | -30 dBc at most | -37.9 dBc | ff_cold | extracted core | met |
+| output noise | 250 uV at most | 124 uV | ff_hot | extracted core | met |
+| calibration time | 2 us at most | 1.92 us | all | extracted core | met |
+| total power | 1.3 mW at most, tt | 1.07 mW | tt | extracted core | met |
+| loop phase margin (stability) | 40 deg at least | 46.4 deg | ff_cold | schematic, the break point is inside the core | met |
+| start-up | 1 us at most | 0.093 us | ss_cold | extracted core | met |
+| notch depth (stretch) | 30 dB at least | 17.4 dB | ff_hot | extracted core | missed, does not gate |
+| f0 tight (stretch) | 19.4 to 20.6 MHz | 19.33 MHz | ss_cold | extracted core | missed, does not gate |
+| model f0, logic bench, reset test, setup and hold slack, routing | | | | | not built yet |
+| acquisition (our own row), `cal_err` after calibration | 0 | 0 | all | extracted core | met |
+| bootstrap_charge (our own row), vc against the DAC at the decision edges | -5 to 5 mV | 1.09 to 6.60 mV | ss_low_rc_cold, ff_cold | extracted core | open |
+| cal_shift (our own row), large against small-signal f0 | -2 to 2% | -0.63 to 3.11% | tt, ss_low_rc_cold | extracted core | open |
+| core_q (core alone), Q where the gate sets 20 MHz | 0.75 to 1.33 | 0.84 to 1.10 | ss_cold, ff_cold | extracted core | met |
+| core_f0 (core alone), f0 at the end of the gate search | 19 to 21 MHz | 20.00 MHz | all | extracted core | met |
 
-Calibration takes 152 cycles of the 80 MHz clock rather than the plan's 136. The first two trials keep the vc bridge closed for 12 cycles while the DAC settles from its largest steps, and the bridge holds vc on the final code for 8 cycles before `cal_done` rises. The controller adds one code to the code it finds, about 2.3% of f0, for the comparator's aperture delay (Design review, Cases from the third review, T1 and T5, and Review of the class AB stage, V8).
+The span is a schematic row in the specification. We hold it on the extracted core, which reads about 6% lower, and the vcr is 16 um wide so that code 63 still reaches 24 MHz at ss_hot (note on the span on the extracted core).
+
+Calibration takes 152 cycles of the 80 MHz clock rather than the plan's 136. The first two trials keep the vc bridge closed for 12 cycles while the DAC settles from its largest steps, and the bridge holds vc on the final code for 8 cycles before `cal_done` rises. The controller adds two codes to the code it finds, 3 to 4% of f0 on the extracted core, for the comparator's aperture delay and the few millivolts that vc carries above the DAC during the trials (note on f0 landing low on the extracted core).
 
 Power is averaged over four tone periods after `cal_done`, with the 100 mV calibration tone still on and 40 uA added for the controller's logic, which is not simulated. With the tone stopped the same sum reads 0.91 mW at tt (`power_idle_mw`, a figure no row holds).
 
-Two of our own rows are open. `cal_shift` misses at `ss_low_rc_cold`, where the inverting buffer compresses more than the class AB pair expands, and its best figure after the recorded attempts is 3.2% (note on the calibration point against the small-signal f0). f0 still lands at 20.58 MHz there. `bootstrap_charge` misses at ff_cold with 7.5 mV. There the figure rose with the class AB stage and the lvt plate switches, while f0 after calibration is 19.94 MHz, and we have not separated how much of it is charge and how much the bootstrap's even harmonic at the decision edges (note on vc at the decision edges).
+Two of our own rows are open. `cal_shift` misses at `ss_low_rc_cold`, where the inverting buffer compresses more than the class AB pair expands, with 3.11% on the extracted core (note on the calibration point against the small-signal f0). f0 still lands at 20.51 MHz there. `bootstrap_charge` misses at ff_cold with 6.60 mV and at ff_hot with 5.09 mV. There the figure rose with the class AB stage and the lvt plate switches, while f0 after calibration is 20.01 and 20.07 MHz, and we have not separated how much of it is charge and how much the bootstrap's even harmonic at the decision edges (note on vc at the decision edges).
 
 Rows marked open are listed with their reasons in `signoff/pending`, which `make test` prints at its end. The six crossings of the specification's ranges are run once, outside CI, by `make crossings`, whose results are on the page Range crossings.
 
 ## Running
 
-The project needs `signoff`, the sign-off command installed on the chip machine (it is not part of this tree), together with ngspice 45, Verilator, Icarus Verilog, Yosys and Tcl. `signoff` judges what the benches print against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the chip machine (it is not part of this tree), together with ngspice 45, Magic, Verilator, Icarus Verilog, Yosys and Tcl, and the sky130A kit under `$PDK_ROOT`. `signoff` judges what the benches print against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it runs |
 |---|---|
 | `make whole` | the main job: the whole circuit at tt from reset, calibration through d_cosim, then AC, noise and THD at the found code |
-| `make test` | the tests: the measurement scripts' tests, the controller's Icarus cases and reset test, a synthesis read, then `signoff run` on each configuration in `signoff/` and the pending list |
+| `make layout` | the core's layout: each block's Magic script, then the core's, into `build/layout/` |
+| `make layout-png` | `doc/lowbiq_core_layout.png`, rendered from the built GDS with KLayout |
+| `make test` | the tests: the layout, the measurement scripts' tests, the controller's Icarus cases and reset test, a synthesis read, then `signoff run` on each configuration in `signoff/` and the pending list |
 | `make blocks` | the block benches at every corner: VDIBA operating point, large-signal swing, comparator (also with 10 mismatch samples) and tune DAC |
 | `make crossings` | every bench once at the six crossings of the specification's ranges and the block benches at the five corners, then `doc/crossings.rst`. `make test` does not run it |
 
@@ -72,11 +95,12 @@ One `whole` run at tt takes 87 s of wall time on one core (`signoff sim signoff/
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file: `vdiba`, `bias`, `tune_dac` (typed out by `tune_dac.tcl`), `comparator`, `lowbiq_core`, `lowbiq` |
+| `layout/` | the Magic scripts of the core's blocks (`filter_capacitors`, `gate_feed`, `vdiba`, `comparator`) and of the core, the procedures they share (`draw.tcl`) and the renderer of the layout's picture |
 | `rtl/` | `lowbiq_cal.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks for the locked rows (`whole`, `span`, `loop`, `startup`) and the block benches, with the Tcl measurements they use |
-| `signoff/` | `lowbiq.toml`, the locked `lowbiq.limits.toml` copied from the specification's lock, `pending`, and `crossings/lowbiq.toml`, which adds the crossings as corners outside CI's reach |
-| `tests/` | tests of the measurement scripts, the controller's Icarus benches, and the inputs they read |
-| `doc/` | the design review table, the crossings' table (`crossings.rst`, written by `crossings.tcl`) and one note for each design failure |
+| `benches/` | ngspice decks for the locked rows (`whole`, `span`, `loop`, `startup`), the core's own bench (`core`) and the block benches, with the Tcl measurements they use |
+| `signoff/` | `lowbiq.toml`, the locked `lowbiq.limits.toml` copied from the specification's lock, `core.toml` for the drawn core alone, `pending`, and `crossings/lowbiq.toml`, which adds the crossings as corners outside CI's reach |
+| `tests/` | tests of the measurement scripts, the controller's Icarus benches, the inputs they read, and the planted faults (`faults/`) |
+| `doc/` | the design review table, the crossings' table (`crossings.rst`, written by `crossings.tcl`), the layout's picture (written by `make layout-png`) and one note for each design failure |
 
 ## Departures from the specification's device list
 
