@@ -10,8 +10,8 @@ xclock_p2 clk_fire clk_bar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.
 * The reference gate sees the same 4.8 pF as out, so a kick is common mode while the latch decides. Out
 * rings back at f0 and is near vcm again at the next decision edge, which no RC can follow, so the resistor
 * trades the early difference (offset) against the late one (residue). At tt, 1.66 kOhm gives 0.03 mV and
-* -1.7 mV, 0.6 kOhm 0.3 mV and -0.07 mV.
-xref_res ref ref_filtered vss sky130_fd_pr__res_high_po_2p85 l=3 $ 0.6 kOhm, least offset plus residue
+* -1.7 mV, 0.49 kOhm 0.3 mV and -0.07 mV.
+xref_res ref ref_filtered vss sky130_fd_pr__res_high_po_2p85 l=3 $ 0.49 kOhm in the kit's model at tt, least offset plus residue
 xref_cap_a ref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33 $ the unit of C1, so the reference sees the 4.8 pF of out
 xref_cap_b ref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
 xref_cap_c ref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33

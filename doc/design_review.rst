@@ -53,12 +53,12 @@ Findings on the plan
    * - R8
      - A clock gate before the comparator delays its aperture by up to 200 ps.
      - serious
-     - Clocked from ``clk`` through two sized inverters, enable on the tail. The controller adds one code to the code it finds, about 2.3% of f0, which the aperture delay and the bridge's charge on ``vc`` take back (T1).
+     - Clocked from ``clk`` through two sized inverters, enable on the tail. The controller adds two codes to the code it finds, 2.8 to 3.6% of f0 on the extracted core, which the aperture delay and the charge on ``vc`` take back (T1). One code served on the schematic.
      - ``comparator`` bench prints ``aperture_ps``: 270 ps at tt, 376 ps at ss_cold and 212 ps at ff_hot, which lowers f0 by 1.7 to 2.4%.
    * - R9
      - Kickback on ``out`` leaves a residue at the next decision.
      - serious
-     - The comparator fires only on decision edges after acquisition, and its reference gate carries 4.8 pF behind 0.6 kOhm.
+     - The comparator fires only on decision edges after acquisition, and its reference gate carries 4.8 pF behind 0.49 kOhm.
      - ``comparator`` bench prints ``kick_in_mv``, ``kick_ref_mv``, ``kick_residue_mv`` (-0.76 to +0.32 mV) and ``kick_residue_next_edge_mv``.
    * - R10
      - The controller reads the comparator at the edge that fires it again.

@@ -4,7 +4,7 @@ LOWBIQ is a self-calibrating 20 MHz, Q = 1 universal biquad on SKY130 at 1.8 V, 
 
 ```
   vin1 --||C1--+ out ---------------------+-------------------> vout
-  vin2 -> vn   |                          +-> comparator <-- vcm (through 0.6 kOhm and 4.8 pF)
+  vin2 -> vn   |                          +-> comparator <-- vcm (through 0.49 kOhm and 4.8 pF)
   out  -> vp --+ OTA -> z --+-- buffer(-1) -> wn -- vcr -- out         | cmp
   vin3 --||C2---------------+                       | vc               v
         ibias -> bias -> followers, buffer    bootstrap and bridge <-- tune_dac <-- code[5:0] <-- lowbiq_cal
