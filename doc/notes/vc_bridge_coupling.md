@@ -13,7 +13,7 @@ To check that this coupling was the cause, we removed the two capacitors from a 
 
 The `vc` and `vdac` tracks have swapped places, so that `vc` lies between the quiet `vdd` and `vdac` tracks, and `vc`'s riser has moved to the far side of `vdac`'s. `vc` now leaves the gate resistor on metal2, crossing `vdac`'s riser. DRC and LVS stay clean (`signoff run signoff/core.toml --only drc,lvs,pex`).
 
-With the fix, the extracted core still reads `vc_decision_mv` 0.2 to 1.2 mV above the schematic at four of the six corners, and the `bootstrap_charge` row, already open at ff_cold on the schematic, now misses at ff_hot too. The remaining couplings of the gate feed's wiring, such as the 0.45 fF from `park_b`, are of that size. The figures are from `signoff sim signoff/lowbiq.toml whole --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold --samples 0`, with and without `--schematic`, both with two codes added by the controller.
+With the fix, the extracted core still reads `vc_decision_mv` 0.2 to 3.2 mV above the schematic at four of the six corners and 0.3 to 0.9 mV below it at the other two, and the `bootstrap_charge` row, already open at ff_cold on the schematic, now misses at ff_hot too. The remaining couplings of the gate feed's wiring, such as the 0.45 fF from `park_b`, which puts about 0.9 mV on `vc` when the plates return, are of that size. We have not traced the 3.2 mV at ss_cold further. The figures are from `signoff sim signoff/lowbiq.toml whole --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold --samples 0`, with and without `--schematic`, both with two codes added by the controller.
 
 | Corner | schematic | extracted core |
 |---|---|---|
