@@ -88,7 +88,7 @@ The project needs `signoff`, the sign-off command installed on the chip machine 
 | `make blocks` | the block benches at every corner: VDIBA operating point, large-signal swing, comparator (also with 10 mismatch samples) and tune DAC |
 | `make crossings` | every bench once at the six crossings of the specification's ranges and the block benches at the five corners, then `doc/crossings.rst`. `make test` does not run it |
 
-One `whole` run at tt takes 87 s of wall time on one core (`signoff sim signoff/lowbiq.toml whole --corner tt --samples 0`, timed with `/usr/bin/time`). `make crossings` took 10 min 14 s, three runs at a time. The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took 5 min 23 s on the machine's 8 cores, 5 min 3 s of it in the spec check of `signoff run`.
+One `whole` run at tt takes 87 s of wall time on one core (`signoff sim signoff/lowbiq.toml whole --corner tt --samples 0`, timed with `/usr/bin/time`). `make crossings` took 13 min 58 s, three runs at a time. The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took 5 min 23 s on the machine's 8 cores, 5 min 3 s of it in the spec check of `signoff run`.
 
 ## Tree
 

@@ -51,3 +51,18 @@ f0 now lies between 19.48 and 20.58 MHz at every crossing, and `ss_low_rc_hot`, 
 - `bootstrap_charge` at `ff_high_rc_cold` (5.67 mV against 5 mV). The same row misses at the ff_cold corner (7.5 mV), and both are listed in `signoff/pending`.
 
 The table also marks `swing` at `ss_cold_high_supply` and `ff_high_rc_cold`, where the lag grows by -0.36 and -1.13 degrees against at least -0.32 degrees at the corners. Both are expansion of about 1% of f0 or less, and `cal_shift_pct` is -0.53% and -1.50% there. The comparator's clk-to-aperture delay sits 1.5 to 1.8 ps outside the corners' range at three crossings, as in the first run, which moves f0 by about 0.01%. Neither is a row, and we changed nothing for them.
+
+## Third run, on the extracted core
+
+`make crossings` ran again once the core was drawn, so `whole`, `span` and `startup` simulate its extraction at every crossing. The controller adds two codes to the code it finds and the vcr is 16 um wide. The run took 13 min 58 s, three at a time.
+
+| Crossing | code | f0 (MHz) | Q | `cal_shift_pct` | `vc_decision_mv` | THD (dBc) | noise (uV) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_high_supply | 33 | 19.60 | 0.93 | -1.31 | 3.03 | -42.7 | 86.4 |
+| ff_hot_low_supply | 28 | 20.14 | 1.09 | -0.32 | 5.38 | -44.0 | 124.7 |
+| ss_low_rc_cold | 32 | 20.51 | 1.00 | 3.11 | 1.09 | -40.9 | 79.9 |
+| ss_low_rc_hot | 34 | 19.99 | 1.06 | 0.05 | 4.19 | -43.3 | 120.6 |
+| ff_high_rc_cold | 27 | 19.81 | 0.97 | -1.75 | 5.56 | -44.3 | 89.2 |
+| ff_high_rc_hot | 36 | 20.18 | 0.96 | 0.04 | 5.23 | -51.8 | 121.5 |
+
+f0 lies between 19.60 and 20.51 MHz at every crossing, and the span, loop and start-up rows are met at all six. `cal_shift` still misses at `ss_low_rc_cold`, and `bootstrap_charge` now misses at three fast crossings, `ff_hot_low_supply`, `ff_high_rc_cold` and `ff_high_rc_hot`, by 0.23 to 0.56 mV, as it does at the ff corners. The gate feed's wiring adds part of it (note on the bridge's complement next to `vc`). The `swing` and `comparator` marks are those of the earlier runs, within a degree and a few picoseconds of the corners' range.
