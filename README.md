@@ -39,7 +39,7 @@ The core measures 172 x 125 um, 21,504 um2 (`lowbiq_core.area_um2` of `signoff r
 
 ## Results
 
-The corners are the five of the locked limits (tt at 1.8 V and 27 C, ss at 1.71 V with high R and C at -40 C and 85 C, ff at 1.89 V with low R and C at -40 C and 85 C) and `ss_low_rc_cold`, slow transistors with low R and C at 1.71 V and -40 C, a crossing of the ranges that we keep as a corner. Every bench that instantiates the core simulates its extraction, with the DAC as a schematic. `loop` opens the filter at the OTA's `vp` gate, which is inside the core, so it keeps the schematic of the blocks, now without their estimated wire loads. The runs that made the figures are `signoff run signoff/lowbiq.toml` and `signoff run signoff/core.toml`, as `make test` calls them.
+The corners are the five of the locked limits (tt at 1.8 V and 27 C, ss at 1.71 V with high R and C at -40 C and 85 C, ff at 1.89 V with low R and C at -40 C and 85 C) and `ss_low_rc_cold`, slow transistors with low R and C at 1.71 V and -40 C, a crossing of the ranges that we keep as a corner. Every bench that instantiates the core simulates its extraction, with the DAC as a schematic. `loop` opens the filter at the OTA's `vp` gate, which is inside the core, so it keeps the schematic of the blocks, now without their estimated wire loads. The runs that made the figures are `signoff run signoff/lowbiq.toml` and `signoff run signoff/core.toml`, as `make test` calls them. signoff's own table of the first run (`build/signoff/lowbiq/spec/table.md`) marks its rows "on the schematic", because the DAC and the kit's logic cells that drive the pins stay netlists. The core in those runs is its extraction: the run's inputs in `report.json` list `build/layout/lowbiq_core.gds`, and its notes name only the DAC and the kit's cells as simulated without a layout.
 
 | Row | Limit | Result | Where | From | Status |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The project needs `signoff`, the sign-off command installed on the chip machine 
 | `make blocks` | the block benches at every corner: VDIBA operating point, large-signal swing, comparator (also with 10 mismatch samples) and tune DAC |
 | `make crossings` | every bench once at the six crossings of the specification's ranges and the block benches at the five corners, then `doc/crossings.rst`. `make test` does not run it |
 
-One `whole` run at tt takes 87 s of wall time on one core (`signoff sim signoff/lowbiq.toml whole --corner tt --samples 0`, timed with `/usr/bin/time`). `make crossings` took 13 min 58 s, three runs at a time. The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took 5 min 23 s on the machine's 8 cores, 5 min 3 s of it in the spec check of `signoff run`.
+One `whole` run at tt on the extracted core takes 135 s of wall time on one core (`signoff sim signoff/lowbiq.toml whole --corner tt --samples 0`, timed with `/usr/bin/time` on an idle machine), against 87 s on the schematic. `make crossings` took 13 min 58 s, three runs at a time. The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took 6 min 20 s on the machine's 8 cores, 5 min 30 s of it in the spec check of `signoff run signoff/lowbiq.toml`.
 
 ## Tree
 
