@@ -95,7 +95,7 @@ One `whole` run at tt on the extracted core takes 135 s of wall time on one core
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file: `vdiba`, `bias`, `tune_dac` (typed out by `tune_dac.tcl`), `comparator`, `lowbiq_core`, `lowbiq` |
-| `layout/` | the Magic scripts of the core's blocks (`filter_capacitors`, `gate_feed`, `vdiba`, `comparator`) and of the core, the procedures they share (`draw.tcl`) and the renderer of the layout's picture |
+| `layout/` | the Magic scripts of the core's blocks (`filter_capacitors`, `gate_feed`, `vdiba_bias`, `comparator`) and of the core, the procedures they share (`draw.tcl`) and the renderer of the layout's picture |
 | `rtl/` | `lowbiq_cal.sv` and its d_cosim wrapper |
 | `benches/` | ngspice decks for the locked rows (`whole`, `span`, `loop`, `startup`), the core's own bench (`core`) and the block benches, with the Tcl measurements they use |
 | `signoff/` | `lowbiq.toml`, the locked `lowbiq.limits.toml` copied from the specification's lock, `core.toml` for the drawn core alone, `pending`, and `crossings/lowbiq.toml`, which adds the crossings as corners outside CI's reach |
