@@ -17,6 +17,12 @@ rcm vcmi vcm 50
 ccm vcm 0 10p
 bibias vdd ibias i=20u*(temper+273.15)/300.15
 
+* CONTROLLER SUPPLY CURRENT
+* The controller's logic is not simulated, so its current after cal_done is added to the power figures.
+* 208.2 uW at tt and 80 MHz is report_power on the routed controller in the flow bench (make flow), with
+* only the clock running, which is 115.7 uA at 1.8 V.
+.csparam controller_current=115.7u
+
 * LOW-PASS TIE WITH THE CALIBRATION SINE
 vin1 in1 0 0 ac 0
 rin1 in1 vin1 50
@@ -116,13 +122,13 @@ echo "code_found = $&code_found"
 echo "cal_err = $&err_found"
 
 * POWER AFTER CALIBRATION
-* the controller's own logic is not simulated here, so the 40 uA of the power budget stands in for it
+* the controller's own logic is not simulated here, so its current from the flow is added
 * the supply current follows the tone, so the window spans four whole tone periods from cal_done + 100 ns
 let after = done_at + 100n
 let until = after + 200n
 meas tran analog_ua avg i(vdd) from=$&after to=$&until
 meas tran cells_ua avg i(vddd) from=$&after to=$&until
-let power_mw = (-analog_ua - cells_ua + 40u)*supply*1e3
+let power_mw = (-analog_ua - cells_ua + controller_current)*supply*1e3
 let power_analog_mw = -analog_ua*supply*1e3
 echo "power_analog_mw = $&power_analog_mw"
 echo "power_mw = $&power_mw"
@@ -219,7 +225,7 @@ echo "code_ac = $&code_ac"
 * the 5 MHz tone starts at 100 ns, so the four clock periods before it carry no signal
 meas tran idle_analog_ua avg i(vdd) from=50n to=100n
 meas tran idle_cells_ua avg i(vddd) from=50n to=100n
-let power_idle_mw = (-idle_analog_ua - idle_cells_ua + 40u)*tran1.supply*1e3
+let power_idle_mw = (-idle_analog_ua - idle_cells_ua + controller_current)*tran1.supply*1e3
 echo "power_idle_mw = $&power_idle_mw"
 
 linearize v(out)

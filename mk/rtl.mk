@@ -1,12 +1,14 @@
 # CALIBRATION CONTROLLER
-CAL_RTL       := rtl/lowbiq_cal.sv
-CAL_COSIM_RTL := rtl/lowbiq_cal_cosim.sv
-COSIM_DIR     := build/cosim
-COSIM_LIBRARY := $(COSIM_DIR)/lowbiq_cal_cosim.so
-LOGIC_DIR     := build/logic
-VLNGGEN       := /usr/local/share/ngspice/scripts/vlnggen
+CAL_RTL         := rtl/lowbiq_cal.sv
+CAL_COSIM_RTL   := rtl/lowbiq_cal_cosim.sv
+COSIM_DIR       := build/cosim
+COSIM_LIBRARY   := $(COSIM_DIR)/lowbiq_cal_cosim.so
+LOGIC_DIR       := build/logic
+LOGIC_BENCH     := $(CAL_RTL) tests/logic/lowbiq_analog_model.sv tests/logic/lowbiq_cal_tb.sv
+VERILATOR_BENCH := $(LOGIC_DIR)/verilator/Vlowbiq_cal_tb
+VLNGGEN         := /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: cosim cosim-smoke cosim-rerun logic-cases logic-reset logic-synth
+.PHONY: cosim cosim-smoke cosim-rerun logic logic-build logic-cases logic-verilator logic-reset logic-synth
 
 # D_COSIM LIBRARY
 # vlnggen names its library after the first .v argument. These sources are .sv, so it
@@ -29,7 +31,7 @@ cosim-rerun: $(COSIM_LIBRARY)
 	status=$$?; grep -E '^[a-z_]+ = |^cosim_rerun' $(COSIM_DIR)/rerun.log; exit $$status
 
 # ICARUS BENCHES
-$(LOGIC_DIR)/lowbiq_cal_tb.vvp: $(CAL_RTL) tests/logic/lowbiq_analog_model.sv tests/logic/lowbiq_cal_tb.sv
+$(LOGIC_DIR)/lowbiq_cal_tb.vvp: $(LOGIC_BENCH)
 	mkdir -p $(LOGIC_DIR)
 	iverilog -g2012 -o $@ $^
 
@@ -42,6 +44,27 @@ logic-cases: $(LOGIC_DIR)/lowbiq_cal_tb.vvp
 	@cat $(LOGIC_DIR)/cases.log
 # A case that fails stays in the bench as a listed miss; the target fails only when the bench did not finish.
 	@tail -n 1 $(LOGIC_DIR)/cases.log | grep -q '^[0-9]* passed, [0-9]* failed$$'
+
+# VERILATOR BENCH
+# The same cases as logic-cases. The controller's clock skew is a delay that is zero in most cases,
+# which Verilator must be told to schedule.
+$(VERILATOR_BENCH): $(LOGIC_BENCH)
+	rm -rf $(LOGIC_DIR)/verilator
+	mkdir -p $(LOGIC_DIR)/verilator
+	verilator --binary --timing --sched-zero-delay -j 2 --top-module lowbiq_cal_tb \
+	  -Mdir $(LOGIC_DIR)/verilator $^ > $(LOGIC_DIR)/verilator/build.log 2>&1 \
+	  || { cat $(LOGIC_DIR)/verilator/build.log; exit 1; }
+
+logic-verilator: $(VERILATOR_BENCH)
+	$< > $(LOGIC_DIR)/cases_verilator.log
+	@cat $(LOGIC_DIR)/cases_verilator.log
+	@grep -q '^[0-9]* passed, [0-9]* failed$$' $(LOGIC_DIR)/cases_verilator.log
+
+# LOCKED BENCH
+logic-build: $(LOGIC_DIR)/lowbiq_cal_tb.vvp $(VERILATOR_BENCH) $(LOGIC_DIR)/lowbiq_cal_reset_tb.vvp
+
+logic:
+	tclsh benches/logic.tcl
 
 logic-reset: $(LOGIC_DIR)/lowbiq_cal_reset_tb.vvp
 	vvp -n $< > $(LOGIC_DIR)/reset.log
