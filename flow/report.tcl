@@ -1,6 +1,3 @@
-# Run through the flow's Makefile (make run RUN_SCRIPT=...), which sets the corners' Liberty and the folders.
-# The figures go to their own file, which is left unwritten when any step here fails.
-
 # CORNERS
 define_corners slow fast typical
 foreach corner {slow fast typical} {
@@ -31,6 +28,8 @@ report_power -corner typical
 set power [sta::design_power [sta::find_scene typical]]
 lappend figures [format "power_uw = %.3f" [expr {[lindex $power 3] * 1e6}]]
 
+# FIGURES
+# Written last, so that any step that fails leaves no file
 set file [open $::env(REPORTS_DIR)/figures.txt w]
 puts $file [join $figures \n]
 close $file
