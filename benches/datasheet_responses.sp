@@ -61,11 +61,9 @@ echo "code_held = $&code_held"
 let vcm_pin_ua = -1e6*i(vcmsrc)
 let ibias_pin_v = v(ibias)
 let vdac_v = v(xdut.vdac)
-let supply_ua = -1e6*i(vdd)
 echo "vcm_pin_ua = $&vcm_pin_ua"
 echo "ibias_pin_v = $&ibias_pin_v"
 echo "vdac_v = $&vdac_v"
-echo "supply_op_ua = $&supply_ua"
 
 * LOW-PASS
 alter vin2 acmag = 1

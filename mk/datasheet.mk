@@ -23,13 +23,13 @@ datasheet-whole:
 	signoff sim signoff/lowbiq.toml whole --corner tt --samples 0 --out $(DATASHEET_BUILD)/whole
 
 datasheet-codes:
-	signoff sim $(DATASHEET_CONFIG) datasheet_codes --corner $(DATASHEET_CORNERS) --out $(DATASHEET_BUILD)/codes
+	signoff sim $(DATASHEET_CONFIG) datasheet_codes --corner $(DATASHEET_CORNERS) -j 1 --out $(DATASHEET_BUILD)/codes
 
 datasheet-at-code:
 	@code=$$(sed -n 's/^code_found = \([0-9][0-9]*\)$$/\1/p' $(DATASHEET_CODE_LOG) | tail -n 1); \
 	test -n "$$code" || { echo "no code_found in $(DATASHEET_CODE_LOG)"; exit 1; }; \
-	echo "signoff sim $(DATASHEET_CONFIG) datasheet_responses datasheet_power --corner tt --at code=$$code"; \
-	signoff sim $(DATASHEET_CONFIG) datasheet_responses datasheet_power --corner tt --at code=$$code \
+	echo "signoff sim $(DATASHEET_CONFIG) datasheet_responses datasheet_power --corner tt --at code=$$code -j 2"; \
+	signoff sim $(DATASHEET_CONFIG) datasheet_responses datasheet_power --corner tt --at code=$$code -j 2 \
 	  --out $(DATASHEET_BUILD)/at_code
 
 # PLOTTING ENVIRONMENT

@@ -1,0 +1,165 @@
+# LOWBIQ datasheet (draft)
+
+LOWBIQ is a second-order universal filter for SKY130 at 1.8 V, set to f0 = 20 MHz and Q = 1 by an on-chip calibration. It is meant as the anti-alias and channel filter ahead of the ADC in a network PHY's auxiliary receiver. The filter is the resistorless single-VDIBA biquad of "New resistorless tunable voltage-mode universal filter using single VDIBA" (Section 2, Fig. 3). One voltage differencing inverting buffered amplifier, two 4.8 pF MIM capacitors and an nfet_01v8_lvt in triode as the resistor make up the filter. Low-pass, band-pass, high-pass, band-reject and all-pass responses are chosen by how the three inputs are tied.
+
+A 6-bit string DAC sets the triode device's gate, and so f0. After reset a StrongARM comparator and a successive-approximation controller (`lowbiq_cal`) trim the code against a phase-locked 20 MHz tone. A code can also be stored and applied again without a calibration.
+
+Every figure below names the command that made it. Figures marked "extracted" come from the drawn core's extraction with the DAC and the kit's logic cells as netlists. Figures marked "schematic" come from the blocks' netlists without layout parasitics.
+
+## Design
+
+```
+  vin1 --||C1--+-- out ---------------------------+------------------------------> vout
+               |                                  |
+  vin2 ------> vn                                 +--> comparator <-- vcm (0.49 kOhm, 4.8 pF inside)
+  out -------> vp  OTA --> z --+--> buffer (-1) --> wn -- vcr -- out       | cmp
+  vin3 --||C2------------------+                          | gate vc         v
+                                        bootstrap and 200 kOhm feed      lowbiq_cal <-- clk, rst_n, cal_en, trim[5:0]
+  ibias --> bias --> followers, buffer gate       ^                         |  --> cal_done, cal_err
+                                                  +------ tune_dac <--------+ code[5:0]
+```
+
+The OTA's current charges C2 at node `z`. The inverting buffer copies `z` to `wn`, and the triode device (`vcr`) closes the loop from `wn` to `out`, where C1 and the OTA's non-inverting input meet. The filter follows Eq. (6) of the paper,
+
+    vout = (s^2 C1 C2 R vin1 - s C2 vin3 + gm vin2) / (s^2 C1 C2 R + s C2 + gm)
+
+with w0 = sqrt(gm/(C1 C2 R)) and Q = sqrt(C1 gm R / C2), where R is the vcr's channel plus the buffer's output resistance. The OTA's gm follows a PTAT bias current, so that Q stays near 1 once calibration has set w0.
+
+- The OTA is a class AB pair of nfet_01v8_lvt devices whose sources are driven by flipped voltage followers from the opposite input, with a pfet_01v8_lvt mirror. It stays linear at the calibration swing.
+- The inverting buffer is two matched pfet_01v8_lvt devices, each in its own n-well tied to its source.
+- The vcr is 16 um by 0.5 um in an isolated p-well on `vcm`. Its gate `vc` is bootstrapped from `out` and `wn` by two 0.4 pF capacitors, so that it follows the channel's mean voltage. The DAC reaches `vc` through 200 kOhm, which a switch bridges while a new code settles during calibration.
+- The DAC is a res_high_po string whose taps are geometric in the vcr's conductance, with a pfet switch tree. Each code step moves f0 by 1.4 to 1.7% on average.
+- The comparator is a StrongARM latch with an SR latch, comparing `out` against `vcm` through an internal 0.49 kOhm and 4.8 pF, so that its kickback is common mode.
+
+The core (`lowbiq_core`: VDIBA, bias, vcr with its gate feed and bootstrap, C1, C2 and the comparator) is drawn in Magic and measures 172 x 125 um, 21,504 um2 (`lowbiq_core.area_um2` of `signoff run signoff/core.toml`). The DAC and the controller are placed outside it.
+
+![lowbiq_core layout](lowbiq_core_layout.png)
+
+## Pins
+
+| Pin | Direction | Level | Load or drive |
+|---|---|---|---|
+| `vdd`, `vss` | supply | 1.71 to 1.89 V | 0.44 mA at tt without signal and 0.56 mA during calibration, not counting `ibias` (Power) |
+| `vin1` | input | capacitive input, the testbenches hold its DC at 0 V | 4.8 pF (C1) to `out`, needs a low-impedance source (testbenches: 50 Ohm) |
+| `vin2` | input | DC at `vcm`, 100 mV peak during calibration, THD specified at 50 mV peak | gate of the OTA's inverting input |
+| `vin3` | input | capacitive input, the testbenches hold its DC at 0 V | 4.8 pF (C2) to `z`, needs a low-impedance source (testbenches: 50 Ohm) |
+| `vout` | output | DC at the DC of `vin2` | node `out`, high impedance (about R), load 0.2 pF or less |
+| `vcm` | input | vdd/2 | draws 8.2 uA at tt, 1.4 to 13.6 uA over the six corners. During calibration the current swings from 11 uA returned to 32 uA drawn. Source impedance 50 Ohm or less with 10 pF at the pin |
+| `ibias` | input | 20 uA PTAT into the pin (20 uA x T/300.15 K) | pin at 0.643 V at tt, 0.607 to 0.686 V over the six corners |
+| `clk` | input | 80 MHz, phase-locked to the calibration tone | the comparator's clock inverters and the controller |
+| `rst_n` | input | active low | restarts calibration |
+| `cal_en` | input | high: calibrate after reset. Low: `code` = `trim` | |
+| `trim[5:0]` | input | stored code | |
+| `code[5:0]` | output | code in use | the DAC |
+| `cal_done`, `cal_err` | output | calibration finished, no tone phase found | |
+
+Most of the `vcm` current is the bias's buffer gate replica, which draws a 20 uA copy of `ibias` from `vcm`, less the DAC string's 10.8 uA, which returns into `vcm` through the string's bottom replica. A source impedance on `vcm` turns this current into an offset between the comparator's reference and the DC of `out`, which follows `vin2`. At 0.5% of f0 per millivolt at the decision edges, 50 Ohm costs at most 0.34% of f0 at the worst corner (13.6 uA at ss_hot).
+
+- `vcm` DC current and `ibias` pin voltage at the six corners: `signoff sim signoff/datasheet/lowbiq.toml datasheet_codes --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold -j 1`, figures `vcm_pin_ua` and `ibias_pin_v`, extracted.
+- `vcm` current during calibration: `signoff sim signoff/datasheet/lowbiq.toml datasheet_power --corner tt --at code=30`, figures `vcm_pin_calibration_min_ua` and `vcm_pin_calibration_max_ua`, schematic, with the comparator firing on every clock edge and the 100 mV tone on `vin2`.
+
+## Operation
+
+### Filter modes
+
+Each response is chosen by tying the inputs. "Signal" is the filter's input, "vcm" holds `vin2` at the common mode, and "ground" is the signal ground of `vin1` or `vin3`.
+
+| Response | `vin1` | `vin2` | `vin3` | Eq. (6) with D(s) = (s/w0)^2 + s/(w0 Q) + 1 |
+|---|---|---|---|---|
+| Low-pass | ground | signal | ground | 1 / D(s) |
+| Band-pass (inverting) | ground | vcm | signal | -(s/(w0 Q)) / D(s) |
+| High-pass | signal | vcm | ground | (s/w0)^2 / D(s) |
+| Band-reject | signal | signal | ground | ((s/w0)^2 + 1) / D(s) |
+| All-pass | signal | signal | signal | ((s/w0)^2 - s/(w0 Q) + 1) / D(s) |
+
+All five share the denominator, so a code calibrated in the low-pass tie sets f0 for every response.
+
+### Calibration
+
+Calibration runs with the filter tied as a low-pass. The steps are:
+
+1. Apply `vcm`, `ibias` and the 80 MHz clock. Drive `vin2` with vcm + 100 mV sin(2 pi 20 MHz t), phase-locked to the clock with four rising edges per tone period, one on each zero crossing and peak.
+2. Hold `cal_en` high and release `rst_n`. A two-stage synchroniser follows the release.
+3. For the first 16 cycles the comparator fires on every clock edge, and the controller finds the two edges where `out` crosses `vcm` when f0 is 20 MHz. Six trials, one for each bit from the most significant, follow, each with the `vc` bridge closed while the trial code settles and then three pairs of decisions. The controller adds two codes to the code it finds, for the comparator's aperture delay and the few millivolts that `vc` carries above the DAC during the trials.
+4. `cal_done` rises 1.92 us after `rst_n` at tt, 152 clock cycles plus the synchroniser. The comparator is then disabled, the bridge is open and `code` holds the result.
+5. Retie the inputs for the wanted response.
+
+If no consistent tone phase is found, `cal_err` rises together with `cal_done` and `code` stays at 100000. A missing or unlocked tone is the usual cause. A low pulse on `rst_n` starts a new calibration.
+
+To reuse a code, store `code` after `cal_done` and later hold `cal_en` low with that code on `trim`. With `cal_en` low the controller is held in reset, `code` follows `trim` without a clock, and the comparator and the bridge stay off. `vc` then follows the new code through the 200 kOhm feed in about 1 us. Raising `cal_en` again starts a calibration. `trim` also sets f0 directly, for example to move it off 20 MHz by whole codes (f0 against code, below).
+
+| `cal_en` | `rst_n` | Controller | `code` | Comparator and `vc` bridge |
+|---|---|---|---|---|
+| low | either | held in reset, `cal_done` low | `trim` | off, open |
+| high | low | in reset | 111111 | off, closed |
+| high | high, before `cal_done` | calibrating | 111111 during phase acquisition, then the trial codes | fires on every edge during acquisition and then on decision edges, closed while each code settles |
+| high | high, after `cal_done` | done | the code found, or 100000 with `cal_err` | off, open |
+
+![Calibration from reset](datasheet_calibration.png)
+
+The plot shows a calibration from reset at tt. The upper panel is the tone and `out` about `vcm` with the comparator's enable shaded, and the lower panel is the DAC's output and `vc`, which carries the bootstrap's copy of the signal. Reset is released at 43.3 ns, `cal_done` rises at 1.96 us and the code found is 30, whose small-signal f0 is 19.61 MHz. `signoff sim signoff/lowbiq.toml whole --corner tt --samples 0` (extracted), figures `release_at`, `done_at`, `cal_time_us` and `code_found`, waveforms from the run's `whole_calibration.txt`.
+
+## Responses at the calibrated code
+
+The table sets each response at code 30, the code calibration finds at tt, beside Eq. (6). Eq. (6) gives every response unit gain and one f0 and Q, from its shared denominator. Each measured figure below is read from that response's own curve.
+
+| Response | Eq. (6) gain | Measured gain | f0 | Q | How f0 and Q are read |
+|---|---|---|---|---|---|
+| Low-pass | 0 dB | -0.17 dB at 100 kHz | 19.61 MHz | 1.00 | f0 at 90 degrees of lag, Q as the gain at f0 over the pass-band gain |
+| Band-pass | 0 dB peak, inverting | -1.40 dB peak | 19.53 MHz | 1.02 | f0 as the geometric mean of the -3 dB edges, Q as f0 over their distance |
+| High-pass | 0 dB | -1.11 dB at 200 MHz | 18.68 MHz | 1.04 | f0 at 90 degrees of lead, Q as the gain at f0 over the gain at 200 MHz |
+| Band-reject | 0 dB, no gain at f0 | -0.17 dB at 100 kHz, notch 20.1 dB deep | 19.71 MHz | 0.91 | f0 at the notch, Q from the -3 dB edges |
+| All-pass | 0 dB | -0.17 dB at 100 kHz, 2.41 dB peak to peak up to 100 MHz | 19.87 MHz | 1.13 | f0 at 180 degrees of lag, Q as f0 over the distance between 90 and 270 degrees |
+
+`signoff sim signoff/datasheet/lowbiq.toml datasheet_responses --corner tt --at code=30` (extracted), with the code held at the DAC through the kit's buffers and 50 Ohm sources on the inputs.
+
+The low-pass and band-reject follow Eq. (6) closely in gain. The band-pass peak is 1.4 dB below it, the high-pass 1.1 dB below it at 200 MHz, and the all-pass is lowest just above f0, 2.6 dB down. The high-pass reads f0 5% below the low-pass. The same testbench on the schematic (`--schematic`) gives 19.71 MHz for the high-pass against 20.91 MHz for the low-pass, so the difference comes from the circuit rather than the layout. We have not yet separated its causes. The low-pass has a zero near 180 MHz, above which its stop band rises again to -42 dB at 300 MHz.
+
+![Magnitude of the five responses](datasheet_responses_magnitude.png)
+
+![Phase of the five responses](datasheet_responses_phase.png)
+
+The dotted curves are Eq. (6) with each response's own measured f0 and Q.
+
+## f0 against code
+
+![f0 against code at the six corners](datasheet_codes.png)
+
+f0 is read at the low-pass's 90 degree lag for each of the 64 codes at each corner. The span runs from 11.1 to 30.0 MHz at tt, and every corner covers 16 to 24 MHz: code 0 reaches 15.23 MHz at ff_cold and code 63 reaches 24.29 MHz at ss_hot. The mean step is 1.59% of f0 at tt and 1.41 to 1.72% over the corners. `signoff sim signoff/datasheet/lowbiq.toml datasheet_codes --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold -j 1` (extracted), figures `f0_lowest_mhz`, `f0_highest_mhz` and `step_pct`.
+
+| Corner | Code 0 | Code 63 | Mean step |
+|---|---|---|---|
+| tt | 11.11 MHz | 29.99 MHz | 1.59% |
+| ss_cold | 8.57 MHz | 25.16 MHz | 1.72% |
+| ss_hot | 8.29 MHz | 24.29 MHz | 1.72% |
+| ff_cold | 15.23 MHz | 36.80 MHz | 1.41% |
+| ff_hot | 13.78 MHz | 34.17 MHz | 1.45% |
+| ss_low_rc_cold | 11.67 MHz | 31.13 MHz | 1.57% |
+
+## Noise
+
+![Low-pass output noise density](datasheet_noise.png)
+
+The low-pass output noise at code 30 and tt is 108 uV rms from 10 kHz to 100 MHz. Its density is 10.4 nV/rtHz at 1 MHz and 22.4 nV/rtHz at 19.95 MHz, and it peaks just below f0. ngspice has no periodic noise analysis and its devices are silent in a transient, so this is an estimate from `.noise` with the comparator off and the code held. `signoff sim signoff/datasheet/lowbiq.toml datasheet_responses --corner tt --at code=30` (extracted), figures `noise_uv`, `noise_density_1mhz_nv` and `noise_density_20mhz_nv`.
+
+## Power
+
+The breakdown is taken at tt and code 30 from a testbench that builds the core from its blocks' netlists, with one supply source for each block, so its figures are schematic. The kit's buffers that drive the code, control and clock pins in the testbenches stand in for the controller's output cells and the chip's clock leaf. It averages each supply current over four tone periods in three states: during calibration, with the 100 mV tone on and the comparator firing on every clock edge as it does during phase acquisition, after calibration with the tone still on, and idle with no signal.
+
+| Block | Calibration | After calibration, tone on | Idle |
+|---|---|---|---|
+| VDIBA (OTA, followers and inverting buffer) | 516.0 uA | 514.0 uA | 428.4 uA |
+| Bias, the `ibias` current | 20.0 uA | 20.0 uA | 20.0 uA |
+| DAC string and switch tree | 10.8 uA | 10.8 uA | 10.8 uA |
+| Comparator | 32.6 uA | 3.9 uA | 3.8 uA |
+| `vc` feed and bootstrap switches | 0.0 uA | 0.0 uA | 0.0 uA |
+| Kit cells at the code and control pins | 0.1 uA | 0.0 uA | 0.0 uA |
+| Kit clock buffer on `clk` | 1.9 uA | 1.9 uA | 1.9 uA |
+| Controller logic | from the flow's power report | | |
+| Total without the controller | 1.047 mW | 0.991 mW | 0.837 mW |
+
+`signoff sim signoff/datasheet/lowbiq.toml datasheet_power --corner tt --at code=30` (schematic), figures `*_calibration_ua`, `*_tone_ua`, `*_idle_ua` and `power_*_mw`.
+
+The VDIBA's class AB stage draws 86 uA more with the calibration tone than without it. After calibration the comparator's enable is low and its clock inverters still draw 3.8 uA from the 80 MHz clock. The bias's replica also draws 20 uA from `vcm`, which the reference supplies rather than `vdd` (Pins).
+
+The extracted core agrees with these figures within 1%. The analog supply's share of the sum (VDIBA, bias, DAC, comparator and switches) is 0.988 mW after calibration with the tone on and 0.834 mW idle. The whole circuit draws 0.996 mW (`power_analog_mw`) and 0.841 mW (`power_idle_mw` less the 40 uA that the testbench adds for the controller) in the same states, from `signoff sim signoff/lowbiq.toml whole --corner tt --samples 0` (extracted).
