@@ -112,10 +112,14 @@ let vcm_pin_ua = i(vvcm)*1e6
 let total_calibration = 0
 let total_tone = 0
 let total_idle = 0
+* Each measurement has a name of its own, so that one that fails leaves no earlier block's value behind
 foreach block vdiba ibias dac comparator gate cells clock
-  meas tran calibration avg {$block}_ua from=50n to=250n
-  meas tran tone avg {$block}_ua from=300n to=500n
-  meas tran idle avg {$block}_ua from=550n to=750n
+  meas tran {$block}_during avg {$block}_ua from=50n to=250n
+  meas tran {$block}_after avg {$block}_ua from=300n to=500n
+  meas tran {$block}_quiet avg {$block}_ua from=550n to=750n
+  let calibration = {$block}_during
+  let tone = {$block}_after
+  let idle = {$block}_quiet
   echo "{$block}_calibration_ua = $&calibration"
   echo "{$block}_tone_ua = $&tone"
   echo "{$block}_idle_ua = $&idle"
@@ -132,17 +136,17 @@ echo "power_idle_mw = $&power_idle_mw"
 
 * VCM PIN
 * current into the pin, positive when the pin sinks it
-meas tran calibration avg vcm_pin_ua from=50n to=250n
-meas tran calibration_max max vcm_pin_ua from=50n to=250n
-meas tran calibration_min min vcm_pin_ua from=50n to=250n
-meas tran idle avg vcm_pin_ua from=550n to=750n
-meas tran idle_max max vcm_pin_ua from=550n to=750n
-meas tran idle_min min vcm_pin_ua from=550n to=750n
-echo "vcm_pin_calibration_ua = $&calibration"
-echo "vcm_pin_calibration_max_ua = $&calibration_max"
-echo "vcm_pin_calibration_min_ua = $&calibration_min"
-echo "vcm_pin_idle_ua = $&idle"
-echo "vcm_pin_idle_max_ua = $&idle_max"
-echo "vcm_pin_idle_min_ua = $&idle_min"
+meas tran vcm_during avg vcm_pin_ua from=50n to=250n
+meas tran vcm_during_max max vcm_pin_ua from=50n to=250n
+meas tran vcm_during_min min vcm_pin_ua from=50n to=250n
+meas tran vcm_quiet avg vcm_pin_ua from=550n to=750n
+meas tran vcm_quiet_max max vcm_pin_ua from=550n to=750n
+meas tran vcm_quiet_min min vcm_pin_ua from=550n to=750n
+echo "vcm_pin_calibration_ua = $&vcm_during"
+echo "vcm_pin_calibration_max_ua = $&vcm_during_max"
+echo "vcm_pin_calibration_min_ua = $&vcm_during_min"
+echo "vcm_pin_idle_ua = $&vcm_quiet"
+echo "vcm_pin_idle_max_ua = $&vcm_quiet_max"
+echo "vcm_pin_idle_min_ua = $&vcm_quiet_min"
 .endc
 .end
