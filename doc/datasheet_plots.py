@@ -172,7 +172,7 @@ def plot_responses(pyplot, run, doc):
         axes.set_xlim(0.5, 300)
         plain_ticks(axes.xaxis)
         axes.grid(True, which="both", alpha=0.3)
-        axes.set_title(f"Extracted core at code {code}, tt; dotted: Eq. (6) at the measured f0 and Q", fontsize=8)
+        axes.set_title(f"Extracted core at code {code} and tt, Eq. (6) dotted at the measured f0 and Q", fontsize=8)
         axes.legend(fontsize=6, loc="lower center" if name == "magnitude" else "lower left")
         figure_object.tight_layout()
         save(figure_object, os.path.join(doc, f"datasheet_responses_{name}.png"), source)
@@ -192,7 +192,7 @@ def plot_noise(pyplot, run, doc):
     axes.set_ylim(min(data["density_nv"]) / 1.2, max(data["density_nv"]) * 1.2)
     plain_ticks(axes.xaxis)
     plain_ticks(axes.yaxis)
-    axes.set_title(f"Low-pass output noise, extracted core at code {code}, tt; "
+    axes.set_title(f"Low-pass output noise, extracted core at code {code} and tt, "
                    f"{total:.0f} uV rms from 10 kHz to 100 MHz", fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
     figure_object.tight_layout()
@@ -212,7 +212,7 @@ def plot_codes(pyplot, folder, doc):
     axes.set_xlim(0, 63)
     axes.set_xlabel("Code")
     axes.set_ylabel("f0 (MHz)")
-    axes.set_title("f0 at the 90 degree low-pass lag, extracted core; dashed: 16 and 24 MHz", fontsize=8)
+    axes.set_title("f0 at the 90 degree low-pass lag, extracted core, 16 and 24 MHz dashed", fontsize=8)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=2, loc="upper left")
     figure_object.tight_layout()
@@ -250,8 +250,8 @@ def plot_calibration(pyplot, run, doc):
         axes.axvline(release * 1e6, color="k", linewidth=0.6, linestyle="--")
         axes.axvline(done * 1e6, color="k", linewidth=0.6, linestyle="--")
         axes.grid(True, alpha=0.3)
-    signal.set_title(f"Extracted core at tt; dashed: reset released at {release*1e9:.1f} ns, "
-                     f"cal_done at {done*1e6:.2f} us with code {code}", fontsize=8)
+    signal.set_title(f"Extracted core at tt, dashed at reset release ({release*1e9:.2f} ns) "
+                     f"and cal_done ({done*1e6:.2f} us), code {code}", fontsize=8)
     figure_object.tight_layout()
     save(figure_object, os.path.join(doc, "datasheet_calibration.png"),
          "signoff sim signoff/lowbiq.toml whole --corner tt --samples 0")

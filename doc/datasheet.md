@@ -28,7 +28,7 @@ with w0 = sqrt(gm/(C1 C2 R)) and Q = sqrt(C1 gm R / C2), where R is the vcr's ch
 - The OTA is a class AB pair of nfet_01v8_lvt devices whose sources are driven by flipped voltage followers from the opposite input, with a pfet_01v8_lvt mirror. It stays linear at the calibration swing.
 - The inverting buffer is two matched pfet_01v8_lvt devices, each in its own n-well tied to its source.
 - The vcr is 16 um by 0.5 um in an isolated p-well on `vcm`. Its gate `vc` is bootstrapped from `out` and `wn` by two 0.4 pF capacitors, so that it follows the channel's mean voltage. The DAC reaches `vc` through 200 kOhm, which a switch bridges while a new code settles during calibration.
-- The DAC is a res_high_po string whose taps are geometric in the vcr's conductance, with a pfet switch tree. Each code step moves f0 by 1.4 to 1.7% on average.
+- The DAC is a res_high_po string whose taps are geometric in the vcr's conductance, with a pfet switch tree. Each code step moves f0 by about the same ratio (f0 against code, below).
 - The comparator is a StrongARM latch with an SR latch, comparing `out` against `vcm` through an internal 0.49 kOhm and 4.8 pF, so that its kickback is common mode.
 
 The core (`lowbiq_core`: VDIBA, bias, vcr with its gate feed and bootstrap, C1, C2 and the comparator) is drawn in Magic and measures 172 x 125 um, 21,504 um2 (`lowbiq_core.area_um2` of `signoff run signoff/core.toml`). The DAC and the controller are placed outside it.
@@ -40,9 +40,9 @@ The core (`lowbiq_core`: VDIBA, bias, vcr with its gate feed and bootstrap, C1, 
 | Pin | Direction | Level | Load or drive |
 |---|---|---|---|
 | `vdd`, `vss` | supply | 1.71 to 1.89 V | 0.44 mA at tt without signal and 0.56 mA during calibration, not counting `ibias` (Power) |
-| `vin1` | input | capacitive input, the testbenches hold its DC at 0 V | 4.8 pF (C1) to `out`, needs a low-impedance source (testbenches: 50 Ohm) |
+| `vin1` | input | capacitive input, the testbenches hold its DC at 0 V | 4.8 pF (C1) to `out`, needs a low-impedance source (50 Ohm in the testbenches) |
 | `vin2` | input | DC at `vcm`, 100 mV peak during calibration, THD specified at 50 mV peak | gate of the OTA's inverting input |
-| `vin3` | input | capacitive input, the testbenches hold its DC at 0 V | 4.8 pF (C2) to `z`, needs a low-impedance source (testbenches: 50 Ohm) |
+| `vin3` | input | capacitive input, the testbenches hold its DC at 0 V | 4.8 pF (C2) to `z`, needs a low-impedance source (50 Ohm in the testbenches) |
 | `vout` | output | DC at the DC of `vin2` | node `out`, high impedance (about R), load 0.2 pF or less |
 | `vcm` | input | vdd/2 | draws 8.2 uA at tt, 1.4 to 13.6 uA over the six corners. During calibration the current swings from 11 uA returned to 32 uA drawn. Source impedance 50 Ohm or less with 10 pF at the pin |
 | `ibias` | input | 20 uA PTAT into the pin (20 uA x T/300.15 K) | pin at 0.643 V at tt, 0.607 to 0.686 V over the six corners |
@@ -55,8 +55,7 @@ The core (`lowbiq_core`: VDIBA, bias, vcr with its gate feed and bootstrap, C1, 
 
 Most of the `vcm` current is the bias's buffer gate replica, which draws a 20 uA copy of `ibias` from `vcm`, less the DAC string's 10.8 uA, which returns into `vcm` through the string's bottom replica. A source impedance on `vcm` turns this current into an offset between the comparator's reference and the DC of `out`, which follows `vin2`. At 0.5% of f0 per millivolt at the decision edges, 50 Ohm costs at most 0.34% of f0 at the worst corner (13.6 uA at ss_hot).
 
-- `vcm` DC current and `ibias` pin voltage at the six corners: `signoff sim signoff/datasheet/lowbiq.toml datasheet_codes --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold -j 1`, figures `vcm_pin_ua` and `ibias_pin_v`, extracted.
-- `vcm` current during calibration: `signoff sim signoff/datasheet/lowbiq.toml datasheet_power --corner tt --at code=30`, figures `vcm_pin_calibration_min_ua` and `vcm_pin_calibration_max_ua`, schematic, with the comparator firing on every clock edge and the 100 mV tone on `vin2`.
+The DC current of `vcm` and the voltage of `ibias` at the six corners are the figures `vcm_pin_ua` and `ibias_pin_v` of `signoff sim signoff/datasheet/lowbiq.toml datasheet_codes --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold -j 1` (extracted, at the operating point). The current during calibration is the range of `vcm_pin_calibration_min_ua` and `vcm_pin_calibration_max_ua` from `signoff sim signoff/datasheet/lowbiq.toml datasheet_power --corner tt --at code=30` (schematic), with the comparator firing on every clock edge and the 100 mV tone on `vin2`.
 
 ## Operation
 
@@ -86,7 +85,7 @@ Calibration runs with the filter tied as a low-pass. The steps are:
 
 If no consistent tone phase is found, `cal_err` rises together with `cal_done` and `code` stays at 100000. A missing or unlocked tone is the usual cause. A low pulse on `rst_n` starts a new calibration.
 
-To reuse a code, store `code` after `cal_done` and later hold `cal_en` low with that code on `trim`. With `cal_en` low the controller is held in reset, `code` follows `trim` without a clock, and the comparator and the bridge stay off. `vc` then follows the new code through the 200 kOhm feed in about 1 us. Raising `cal_en` again starts a calibration. `trim` also sets f0 directly, for example to move it off 20 MHz by whole codes (f0 against code, below).
+To reuse a code, store `code` after `cal_done` and later hold `cal_en` low with that code on `trim`. With `cal_en` low the controller is held in reset, `code` follows `trim` without a clock, and the comparator and the bridge stay off. `vc` then follows the new code through the 200 kOhm feed in about 1 us (Design review, Review of the class AB stage, V8). Raising `cal_en` again starts a calibration. `trim` also sets f0 directly, for example to move it off 20 MHz by whole codes (f0 against code, below).
 
 | `cal_en` | `rst_n` | Controller | `code` | Comparator and `vc` bridge |
 |---|---|---|---|---|
@@ -97,7 +96,7 @@ To reuse a code, store `code` after `cal_done` and later hold `cal_en` low with 
 
 ![Calibration from reset](datasheet_calibration.png)
 
-The plot shows a calibration from reset at tt. The upper panel is the tone and `out` about `vcm` with the comparator's enable shaded, and the lower panel is the DAC's output and `vc`, which carries the bootstrap's copy of the signal. Reset is released at 43.3 ns, `cal_done` rises at 1.96 us and the code found is 30, whose small-signal f0 is 19.61 MHz. `signoff sim signoff/lowbiq.toml whole --corner tt --samples 0` (extracted), figures `release_at`, `done_at`, `cal_time_us` and `code_found`, waveforms from the run's `whole_calibration.txt`.
+The plot shows a calibration from reset at tt. The upper panel is the tone and `out` about `vcm` with the comparator's enable shaded, and the lower panel is the DAC's output and `vc`, which carries the bootstrap's copy of the signal. Reset is released at 43.35 ns, `cal_done` rises at 1.96 us and the code found is 30, whose small-signal f0 is 19.61 MHz. `signoff sim signoff/lowbiq.toml whole --corner tt --samples 0` (extracted), figures `release_at`, `done_at`, `cal_time_us` and `code_found`, waveforms from the run's `whole_calibration.txt`.
 
 ## Responses at the calibrated code
 
@@ -125,7 +124,7 @@ The dotted curves are Eq. (6) with each response's own measured f0 and Q.
 
 ![f0 against code at the six corners](datasheet_codes.png)
 
-f0 is read at the low-pass's 90 degree lag for each of the 64 codes at each corner. The span runs from 11.1 to 30.0 MHz at tt, and every corner covers 16 to 24 MHz: code 0 reaches 15.23 MHz at ff_cold and code 63 reaches 24.29 MHz at ss_hot. The mean step is 1.59% of f0 at tt and 1.41 to 1.72% over the corners. `signoff sim signoff/datasheet/lowbiq.toml datasheet_codes --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold -j 1` (extracted), figures `f0_lowest_mhz`, `f0_highest_mhz` and `step_pct`.
+f0 is read at the low-pass's 90 degree lag for each of the 64 codes at each corner. The span runs from 11.1 to 30.0 MHz at tt, and every corner covers 16 to 24 MHz. Code 0 reaches 15.23 MHz at ff_cold and code 63 reaches 24.29 MHz at ss_hot. The mean step is 1.59% of f0 at tt and 1.41 to 1.72% over the corners. `signoff sim signoff/datasheet/lowbiq.toml datasheet_codes --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold -j 1` (extracted), figures `f0_lowest_mhz`, `f0_highest_mhz` and `step_pct`.
 
 | Corner | Code 0 | Code 63 | Mean step |
 |---|---|---|---|
