@@ -166,7 +166,7 @@ def plot_responses(pyplot, run, doc):
     magnitude.set_ylim(-60, 6)
     phase.set_ylabel("Phase (deg)")
     phase.set_yticks(range(-360, 361, 90))
-    source = "signoff sim signoff/datasheet/lowbiq.toml datasheet_responses --corner tt --at code=N"
+    source = f"signoff sim signoff/datasheet/lowbiq.toml datasheet_responses --corner tt --at code={code}"
     for figure_object, axes, name in [(magnitude_figure, magnitude, "magnitude"), (phase_figure, phase, "phase")]:
         axes.set_xlabel("Frequency (MHz)")
         axes.set_xlim(0.5, 300)
@@ -197,7 +197,7 @@ def plot_noise(pyplot, run, doc):
     axes.grid(True, which="both", alpha=0.3)
     figure_object.tight_layout()
     save(figure_object, os.path.join(doc, "datasheet_noise.png"),
-         "signoff sim signoff/datasheet/lowbiq.toml datasheet_responses --corner tt --at code=N")
+         f"signoff sim signoff/datasheet/lowbiq.toml datasheet_responses --corner tt --at code={code}")
     pyplot.close(figure_object)
 
 
