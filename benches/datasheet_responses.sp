@@ -13,13 +13,15 @@ ccm vcm 0 10p
 bibias vdd ibias i=20u*(temper+273.15)/300.15
 
 * INPUTS
-* vin1 and vin3 rest at ground and vin2 at vcm in every tie, so the ties differ only in their AC sources
+* vin1 and vin3 rest at ground and vin2 at vcm in every tie, so the ties differ only in their AC sources.
+* The source resistance is in series with C1 and C2 and moves f0 and Q, so it can be set (--at source_ohm=R).
+.param source_ohm=50
 vin1 in1 0 0 ac 0
-rin1 in1 vin1 50
+rin1 in1 vin1 {source_ohm}
 vin2 in2 vcmi 0 ac 0
-rin2 in2 vin2 50
+rin2 in2 vin2 {source_ohm}
 vin3 in3 0 0 ac 0
-rin3 in3 vin3 50
+rin3 in3 vin3 {source_ohm}
 
 * CODE AND CONTROL PINS THROUGH KIT CELLS
 * code comes from the command line (--at code=N); after calibration the comparator is off,
@@ -124,19 +126,27 @@ ac dec 100 100k 300meg
 let gain_db = db(v(out))
 let phase_deg = cph(v(out))*180/pi
 meas ac br_gain_db find gain_db at=100k
-meas ac br_floor_db min gain_db from=5meg to=80meg
-meas ac br_f0_hz when gain_db=br_floor_db
 let br_edge = br_gain_db - 3.0103
 meas ac br_low_hz when gain_db=br_edge fall=1
 meas ac br_high_hz when gain_db=br_edge rise=1
-let br_f0_mhz = br_f0_hz/1e6
 let br_q = sqrt(br_low_hz*br_high_hz)/(br_high_hz - br_low_hz)
-let br_notch_db = br_gain_db - br_floor_db
 echo "br_gain_db = $&br_gain_db"
-echo "br_f0_mhz = $&br_f0_mhz"
 echo "br_q = $&br_q"
-echo "br_notch_db = $&br_notch_db"
+set br_gain = "$&br_gain_db"
 wrdata datasheet_bandreject.txt gain_db phase_deg
+
+* NOTCH
+* 10 kHz steps, because the notch is narrower than the logarithmic sweep's steps;
+* the phase rises through zero across it
+ac lin 3001 10meg 40meg
+let notch_gain_db = db(v(out))
+let notch_phase_deg = cph(v(out))*180/pi
+meas ac br_floor_db min notch_gain_db
+meas ac br_f0_hz when notch_phase_deg=0 rise=1
+let br_f0_mhz = br_f0_hz/1e6
+let br_notch_db = $br_gain - br_floor_db
+echo "br_f0_mhz = $&br_f0_mhz"
+echo "br_notch_db = $&br_notch_db"
 
 * ALL-PASS
 * the lag reaches 180 degrees at f0, and 90 and 270 degrees at the band-pass edges

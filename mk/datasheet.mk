@@ -6,6 +6,8 @@ DATASHEET_BUILD   := build/datasheet
 DATASHEET_VENV    := $(DATASHEET_BUILD)/venv
 DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold
 DATASHEET_CODE_LOG := $(DATASHEET_BUILD)/whole/spec/whole/tt/run.log
+# source resistances behind the inputs, 50 Ohm being the testbenches' own
+DATASHEET_SOURCES := 1,25,50,100
 
 .PHONY: datasheet-plots datasheet-runs datasheet-whole datasheet-codes datasheet-at-code
 
@@ -30,7 +32,10 @@ datasheet-at-code:
 	test -n "$$code" || { echo "no code_found in $(DATASHEET_CODE_LOG)"; exit 1; }; \
 	echo "signoff sim $(DATASHEET_CONFIG) datasheet_responses datasheet_power --corner tt --at code=$$code -j 2"; \
 	signoff sim $(DATASHEET_CONFIG) datasheet_responses datasheet_power --corner tt --at code=$$code -j 2 \
-	  --out $(DATASHEET_BUILD)/at_code
+	  --out $(DATASHEET_BUILD)/at_code && \
+	echo "signoff sim $(DATASHEET_CONFIG) datasheet_responses --corner tt --at code=$$code --at source_ohm=$(DATASHEET_SOURCES) -j 2" && \
+	signoff sim $(DATASHEET_CONFIG) datasheet_responses --corner tt --at code=$$code --at source_ohm=$(DATASHEET_SOURCES) -j 2 \
+	  --out $(DATASHEET_BUILD)/sources
 
 # PLOTTING ENVIRONMENT
 $(DATASHEET_VENV)/installed:

@@ -40,9 +40,9 @@ The core (`lowbiq_core`: VDIBA, bias, vcr with its gate feed and bootstrap, C1, 
 | Pin | Direction | Level | Load or drive |
 |---|---|---|---|
 | `vdd`, `vss` | supply | 1.71 to 1.89 V | 0.44 mA at tt without signal and 0.56 mA during calibration, not counting `ibias` (Power) |
-| `vin1` | input | capacitive input, the testbenches hold its DC at 0 V | 4.8 pF (C1) to `out`, needs a low-impedance source (50 Ohm in the testbenches) |
+| `vin1` | input | capacitive input, the testbenches hold its DC at 0 V | 4.8 pF (C1) to `out`. The source resistance moves f0 and Q (Source resistance), 50 Ohm in the testbenches |
 | `vin2` | input | DC at `vcm`, 100 mV peak during calibration, THD specified at 50 mV peak | gate of the OTA's inverting input |
-| `vin3` | input | capacitive input, the testbenches hold its DC at 0 V | 4.8 pF (C2) to `z`, needs a low-impedance source (50 Ohm in the testbenches) |
+| `vin3` | input | capacitive input, the testbenches hold its DC at 0 V | 4.8 pF (C2) to `z`. The source resistance moves f0 and Q (Source resistance), 50 Ohm in the testbenches |
 | `vout` | output | DC at the DC of `vin2` | node `out`, high impedance (about R), load 0.2 pF or less |
 | `vcm` | input | vdd/2 | draws 8.2 uA at tt, 1.4 to 13.6 uA over the six corners. During calibration the current swings from 11 uA returned to 32 uA drawn. Source impedance 50 Ohm or less with 10 pF at the pin |
 | `ibias` | input | 20 uA PTAT into the pin (20 uA x T/300.15 K) | pin at 0.643 V at tt, 0.607 to 0.686 V over the six corners |
@@ -107,18 +107,31 @@ The table sets each response at code 30, the code calibration finds at tt, besid
 | Low-pass | 0 dB | -0.17 dB at 100 kHz | 19.61 MHz | 1.00 | f0 at 90 degrees of lag, Q as the gain at f0 over the pass-band gain |
 | Band-pass | 0 dB peak, inverting | -1.40 dB peak | 19.53 MHz | 1.02 | f0 as the geometric mean of the -3 dB edges, Q as f0 over their distance |
 | High-pass | 0 dB | -1.11 dB at 200 MHz | 18.68 MHz | 1.04 | f0 at 90 degrees of lead, Q as the gain at f0 over the gain at 200 MHz |
-| Band-reject | 0 dB, no gain at f0 | -0.17 dB at 100 kHz, notch 20.1 dB deep | 19.71 MHz | 0.91 | f0 at the notch, Q from the -3 dB edges |
+| Band-reject | 0 dB, no gain at f0 | -0.17 dB at 100 kHz, notch 20.2 dB deep | 19.93 MHz | 0.91 | f0 where the phase rises through zero across the notch, Q from the -3 dB edges |
 | All-pass | 0 dB | -0.17 dB at 100 kHz, 2.41 dB peak to peak up to 100 MHz | 19.87 MHz | 1.13 | f0 at 180 degrees of lag, Q as f0 over the distance between 90 and 270 degrees |
 
-`signoff sim signoff/datasheet/lowbiq.toml datasheet_responses --corner tt --at code=30` (extracted), with the code held at the DAC through the kit's buffers and 50 Ohm sources on the inputs.
+`signoff sim signoff/datasheet/lowbiq.toml datasheet_responses --corner tt --at code=30` (extracted), with the code held at the DAC through the kit's buffers and 50 Ohm sources on the inputs, as in the calibration testbench.
 
-The low-pass and band-reject follow Eq. (6) closely in gain. The band-pass peak is 1.4 dB below it, the high-pass 1.1 dB below it at 200 MHz, and the all-pass is lowest just above f0, 2.6 dB down. The high-pass reads f0 5% below the low-pass. The same testbench on the schematic (`--schematic`) gives 19.71 MHz for the high-pass against 20.91 MHz for the low-pass, so the difference comes from the circuit rather than the layout. We have not yet separated its causes. The low-pass has a zero near 180 MHz, above which its stop band rises again to -42 dB at 300 MHz.
+The low-pass and band-reject follow Eq. (6) closely in gain. The band-pass peak is 1.4 dB below it, the high-pass 1.1 dB below it at 200 MHz, and the all-pass is lowest just above f0, 2.6 dB down. The high-pass reads f0 5% below the low-pass. Most of that difference comes from the 50 Ohm sources, and 1.9% of it remains with 1 Ohm sources (Source resistance). The low-pass has a zero near 180 MHz, above which its stop band rises again to -42 dB at 300 MHz.
 
 ![Magnitude of the five responses](datasheet_responses_magnitude.png)
 
 ![Phase of the five responses](datasheet_responses_phase.png)
 
 The dotted curves are Eq. (6) with each response's own measured f0 and Q.
+
+### Source resistance
+
+A source resistance behind `vin1` or `vin3` sits in series with C1 or C2, which are part of the filter's loop even where that input carries no signal. With 50 Ohm the zero it adds lies at 663 MHz and leads each capacitor's current by 1.7 degrees at 20 MHz, which lowers Q and raises f0. Calibration trims f0 with whatever resistance is present during calibration, but Q, the notch and the gains follow the resistance in use. The table holds code 30 and varies the resistance of all three sources together.
+
+| Source resistance | Low-pass f0 | Low-pass Q | Band-pass Q | High-pass f0 | Notch depth | All-pass ripple | Noise |
+|---|---|---|---|---|---|---|---|
+| 1 Ohm | 19.33 MHz | 1.08 | 1.08 | 18.96 MHz | 27.8 dB | 1.17 dB | 111 uV |
+| 25 Ohm | 19.46 MHz | 1.04 | 1.05 | 18.83 MHz | 23.2 dB | 1.78 dB | 110 uV |
+| 50 Ohm | 19.61 MHz | 1.00 | 1.02 | 18.68 MHz | 20.2 dB | 2.41 dB | 108 uV |
+| 100 Ohm | 19.97 MHz | 0.93 | 0.97 | 18.39 MHz | 16.6 dB | 3.69 dB | 105 uV |
+
+`signoff sim signoff/datasheet/lowbiq.toml datasheet_responses --corner tt --at code=30 --at source_ohm=1,25,50,100 -j 2` (extracted). Every row of the specification is judged with the testbenches' 50 Ohm, so a drive of 1 Ohm raises Q by about 8% and deepens the notch by 7.6 dB at tt against those figures.
 
 ## f0 against code
 
