@@ -131,7 +131,7 @@ A source resistance behind `vin1` or `vin3` sits in series with C1 or C2, which 
 | 50 Ohm | 19.61 MHz | 1.00 | 1.02 | 18.68 MHz | 20.2 dB | 2.41 dB | 108 uV |
 | 100 Ohm | 19.97 MHz | 0.93 | 0.97 | 18.39 MHz | 16.6 dB | 3.69 dB | 105 uV |
 
-`signoff sim signoff/datasheet/lowbiq.toml datasheet_responses --corner tt --at code=30 --at source_ohm=1,25,50,100 -j 2` (extracted). Every row of the specification is judged with the testbenches' 50 Ohm, so a drive of 1 Ohm raises Q by about 8% and deepens the notch by 7.6 dB at tt against those figures.
+`signoff sim signoff/datasheet/lowbiq.toml datasheet_responses --corner tt --at code=30 --at source_ohm=1,25,50,100 -j 2` (extracted). The specification's filter rows (f0, span, Q, notch, THD and noise) are judged with the testbenches' 50 Ohm, so a drive of 1 Ohm raises Q by about 8% and deepens the notch by 7.6 dB at tt against those figures.
 
 ## f0 against code
 
