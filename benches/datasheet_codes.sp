@@ -42,6 +42,7 @@ cload out 0 0.2p
 
 .control
 option numdgt=8
+
 * PINS AT CODE 0
 * current into the vcm pin, positive when the pin sinks it
 op
@@ -54,7 +55,7 @@ echo "ibias_pin_v = $&ibias_pin_v"
 save v(out)
 
 * SWEEP
-* Loop vectors live in the const plot, which every analysis can read, and each AC plot is destroyed
+* Loop vectors live in the const plot, which outlasts the analyses, and each AC plot is destroyed
 * after its line is written, so that 64 plots of the extracted core do not pile up.
 setplot const
 let code = 0
