@@ -1,0 +1,317 @@
+source [file join [file dirname [info script]] model_fit.tcl]
+
+set root [pwd]
+set benches [file join $root benches]
+set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set kit_cells [file join $pdk sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+set osdi [file join $root build model lowbiq.osdi]
+
+# Identification frequencies span the codes' f0 over the corners, and the compared codes span the DAC.
+set frequencies {10e6 20e6 30e6}
+set codes {0 16 32 48 63}
+set vcr_points 25
+
+# DECKS
+proc template {name substitutions} {
+    global benches
+    set file [open [file join $benches $name] r]
+    set text [read $file]
+    close $file
+    set text [string map $substitutions $text]
+    if {[regexp {@[A-Z]+@} $text missing]} {
+        error "$name: $missing was left in the deck"
+    }
+    return $text
+}
+
+proc run {name text} {
+    global folder
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set file [open $deck w]
+    puts -nonewline $file $text
+    close $file
+    set messages [file join $folder $name.stderr]
+    if {[catch {exec ngspice -b $deck > $log 2> $messages} message]} {
+        error "ngspice $name failed, see $log: $message"
+    }
+    set lines {}
+    foreach path [list $log $messages] {
+        set file [open $path r]
+        lappend lines {*}[split [read $file] \n]
+        close $file
+    }
+    foreach line $lines {
+        if {[regexp -nocase {^\s*error|fatal|no convergence|measure.*failed|out of interval} $line]} {
+            error "ngspice $name: $line"
+        }
+    }
+    return [model::read_log $log]
+}
+
+proc code_lines {code vdd body} {
+    set lines [list "* CODE $code"]
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        lappend lines "alter vbit$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
+    }
+    return [join [concat $lines [list [string map [list @CODE@ $code] $body]]] \n]
+}
+
+set f0_lines {ac dec 400 4meg 80meg
+let lag = -cph(v(out))*180/pi
+meas ac f0_code@CODE@ when lag=90
+let f0_code@CODE@_mhz = f0_code@CODE@/1e6
+echo "f0_code@CODE@_mhz = $&f0_code@CODE@_mhz"
+destroy $curplot}
+
+# FILTER CAPACITORS FROM THE NETLIST
+# C1's and C2's MIM units and the wiring that the extraction put across them, copied into the core's
+# deck with their top plate on a source, so that the kit's model of this corner gives their value.
+proc capacitor_copies {netlist} {
+    set file [open $netlist r]
+    set text [read $file]
+    close $file
+    if {![regexp {\.subckt lowbiq_core [^\n]*\n(.*?)\n\.ends} $text -> body]} {
+        error "$netlist holds no lowbiq_core"
+    }
+    set copies {}
+    foreach capacitor {c1 c2} pair {{out vin1} {z vin3}} {
+        set units 0
+        set count 0
+        foreach line [split $body \n] {
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] < 4} {
+                continue
+            }
+            set nodes [lsort [lrange $fields 1 2]]
+            if {$nodes ne [lsort $pair]} {
+                continue
+            }
+            set element [string tolower [lindex $fields 0]]
+            incr count
+            if {[lindex $fields 3] eq "sky130_fd_pr__cap_mim_m3_1"} {
+                incr units
+                lappend copies "X${capacitor}_$count ${capacitor}_top 0 [join [lrange $fields 3 end]]"
+            } elseif {[string index $element 0] eq "c"} {
+                lappend copies "C${capacitor}_$count ${capacitor}_top 0 [lindex $fields 3]"
+            } else {
+                error "[lindex $fields 0] between [join $pair { and }] is not a capacitor"
+            }
+        }
+        if {$units == 0} {
+            error "no MIM unit between [join $pair { and }] in lowbiq_core"
+        }
+    }
+    return [join $copies \n]
+}
+
+# CHARACTERISATION
+proc characterise {} {
+    global env kit_cells root frequencies vcr_points
+    set taps {}
+    for {set k 0} {$k < 63} {incr k} {
+        lappend taps xdac.tap$k
+    }
+    set excitations {}
+    foreach f $frequencies {
+        lappend excitations "ac lin 1 $f $f" "let c1 = imag(-i(vc1))/(2*pi*frequency)" \
+            "let c2 = imag(-i(vc2))/(2*pi*frequency)" "echo \"c1_at_$f = \$&c1 0\"" \
+            "echo \"c2_at_$f = \$&c2 0\"" "destroy \$curplot"
+        lappend excitations "foreach source vin2 vin3 iout" "  alter \$source ac = 1" "  ac lin 1 $f $f" \
+            "  foreach node out vin1 vin2 vin3 xcore.z xcore.wn" "    let re = real(v(\$node))" \
+            "    let im = imag(v(\$node))" "    echo \"{\$source}_at_${f}_{\$node} = \$&re \$&im\"" "  end" \
+            "  alter \$source ac = 0" "  destroy \$curplot" "end"
+    }
+    set deck [template model_core.sp [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
+        @CELLS@ $kit_cells @GATE@ 1.5 @CAPACITORS@ [capacitor_copies $env(SIGNOFF_NETLIST)] \
+        @TAPS@ $taps @EXCITATIONS@ [join $excitations \n] @POINTS@ $vcr_points]]
+    return [run model_core $deck]
+}
+
+proc parameters {figures} {
+    global frequencies
+    set pi [expr {acos(-1)}]
+    set vcm [model::figure $figures dc_vcm]
+    set p [dict create]
+
+    # FILTER CAPACITORS
+    foreach name {c1 c2} {
+        set sum 0.0
+        foreach f $frequencies {
+            set sum [expr {$sum + [lindex [model::figure $figures ${name}_at_$f 2] 0]}]
+        }
+        dict set p $name [expr {$sum/[llength $frequencies]}]
+    }
+
+    # NODE EQUATIONS AT EACH FREQUENCY
+    set gm_values {}
+    set buffer_values {}
+    set admittances {}
+    foreach key {c_z g_z c_out c_in c_bridge g_ac} {
+        set sums($key) 0.0
+    }
+    foreach f $frequencies {
+        set w [expr {2*$pi*$f}]
+        set s [list 0 $w]
+        set by_source {}
+        foreach source {vin2 vin3 iout} {
+            set e [dict create current [expr {$source eq "iout" ? {1 0} : {0 0}}]]
+            foreach node {out vin1 vin2 vin3 z wn} probe {out vin1 vin2 vin3 xcore.z xcore.wn} {
+                dict set e $node [model::figure $figures ${source}_at_${f}_$probe 2]
+            }
+            dict set by_source $source $e
+        }
+        set all [dict values $by_source]
+        lassign [model::z_node $s [dict get $p c2] $all] gm yz yf
+        lassign [model::out_node $s [dict get $p c1] $all] yout yv yin
+        lassign [model::buffer $yv [list [dict get $by_source vin3] [dict get $by_source iout]]] gb yb
+        lappend gm_values $gm
+        lappend buffer_values $gb
+        lappend admittances $yb
+        set sums(c_z) [expr {$sums(c_z) + [lindex $yz 1]/$w}]
+        set sums(g_z) [expr {$sums(g_z) + [lindex $yz 0]}]
+        set sums(c_out) [expr {$sums(c_out) + [lindex $yout 1]/$w}]
+        set sums(c_in) [expr {$sums(c_in) + [lindex $yin 1]/$w}]
+        set sums(c_bridge) [expr {$sums(c_bridge) + [lindex $yv 1]/$w}]
+        set sums(g_ac) [expr {$sums(g_ac) + [lindex $yv 0]}]
+    }
+    foreach key {c_z g_z c_out c_in c_bridge g_ac} {
+        dict set p $key [expr {$sums($key)/[llength $frequencies]}]
+    }
+    lassign [model::pole $frequencies $gm_values] gm gm_tau
+    dict set p gm $gm
+    dict set p gm_tau $gm_tau
+    lassign [model::pole $frequencies $buffer_values] buffer_gm buffer_tau
+    dict set p buffer_gm $buffer_gm
+    dict set p buffer_tau $buffer_tau
+    set law [model::fit_admittance $frequencies $admittances]
+    dict set p buffer_g_low [dict get $law g_low]
+    dict set p buffer_g_high [dict get $law g_high]
+    dict set p buffer_gate_tau [dict get $law tau]
+    dict set p c_wn [dict get $law c]
+
+    # TRIODE RESISTOR
+    set vgs_list {}
+    set g_list {}
+    foreach point [dict get $figures vcr] {
+        lassign $point vgs g
+        lappend vgs_list $vgs
+        lappend g_list $g
+    }
+    set triode [model::fit_triode $vgs_list $g_list]
+    dict for {key value} $triode {
+        dict set p vcr_$key $value
+    }
+
+    # TUNE DAC
+    dict set p dac_bottom [expr {[model::figure $figures dc_xdac.vbot] - $vcm}]
+    set taps {}
+    for {set k 0} {$k < 63} {incr k} {
+        lappend taps [model::figure $figures dc_xdac.tap$k]
+    }
+    lappend taps [model::figure $figures dc_vdd]
+    dict set p taps $taps
+    dict set p vcm $vcm
+    return $p
+}
+
+# MODEL CARD
+# Names as in model/lowbiq.va. Checks that the fit left every value in its legal range.
+proc model_card {p} {
+    set card {}
+    foreach {name key} {c_one c1 c_two c2 c_z c_z c_out c_out c_in c_in c_bridge c_bridge c_wn c_wn
+                        gm gm gm_tau gm_tau g_z g_z buffer_gm buffer_gm buffer_tau buffer_tau
+                        buffer_g_low buffer_g_low buffer_g_high buffer_g_high buffer_gate_tau buffer_gate_tau
+                        vcr_slope vcr_slope vcr_vt vcr_vt vcr_knee vcr_knee vcr_theta vcr_theta
+                        dac_bottom dac_bottom} {
+        set value [dict get $p $key]
+        if {![string is double -strict $value] || ($name ni {vcr_vt dac_bottom} && $value < 0)} {
+            error "model parameter $name came out as $value"
+        }
+        lappend card "+ $name=[format %.6g $value]"
+    }
+    join $card \n
+}
+
+proc filter_lines {body} {
+    global codes vdd
+    set lines {}
+    foreach code $codes {
+        lappend lines [code_lines $code $vdd $body]
+    }
+    join $lines \n
+}
+
+# MAIN
+# Sourced by the tests, the script stops at its procedures.
+if {[info exists ::model_procedures_only]} {
+    return
+}
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "model: $name is not set"
+        exit 1
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+if {[catch {
+    if {![file exists $osdi]} {
+        error "$osdi is missing, make model builds it"
+    }
+    set p [parameters [characterise]]
+
+    set transistor [run model_filter [template model_filter.sp [list @HEADER@ $env(SIGNOFF_HEADER) \
+        @NETLIST@ $env(SIGNOFF_NETLIST) @CELLS@ $kit_cells @ROOT@ $root @CODES@ [filter_lines $f0_lines]]]]
+
+    set vc_lines {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend vc_lines [code_lines $code $vdd "op\necho \"vc_code@CODE@_v = \$&v(vc)\"\ndestroy \$curplot"]
+    }
+    set model [run model_va [template model_va.sp [list @HEADER@ $env(SIGNOFF_HEADER) \
+        @NETLIST@ $env(SIGNOFF_NETLIST) @CELLS@ $kit_cells @OSDI@ $osdi @PARAMETERS@ [model_card $p] \
+        @CODES@ [join [concat $vc_lines [list [filter_lines $f0_lines]]] \n]]]]
+
+    set f0_model {}
+    set f0_transistor {}
+    foreach code $codes {
+        lappend f0_model [model::figure $model f0_code${code}_mhz]
+        lappend f0_transistor [model::figure $transistor f0_code${code}_mhz]
+    }
+    set error_pct [model::worst_error_pct $f0_model $f0_transistor]
+
+    set tap_error 0.0
+    for {set code 0} {$code < 64} {incr code} {
+        set difference [expr {abs([model::figure $model vc_code${code}_v] - [lindex [dict get $p taps] $code])}]
+        set tap_error [expr {max($tap_error, $difference)}]
+    }
+    set r_mos [expr {1e-3/[model::triode [dict create slope [dict get $p vcr_slope] vt [dict get $p vcr_vt] \
+        knee [dict get $p vcr_knee] theta [dict get $p vcr_theta]] [expr {[lindex [dict get $p taps] 32] - [dict get $p vcm]}]]}]
+} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+# FIGURES
+puts [format "f0_error_pct = %.3f" $error_pct]
+puts [format "gm_us = %.2f" [expr {1e6*[dict get $p gm]}]]
+puts [format "gm_tau_ps = %.1f" [expr {1e12*[dict get $p gm_tau]}]]
+puts [format "cz_ff = %.1f" [expr {1e15*[dict get $p c_z]}]]
+puts [format "c1_pf = %.4f" [expr {1e12*[dict get $p c1]}]]
+puts [format "c2_pf = %.4f" [expr {1e12*[dict get $p c2]}]]
+puts [format "cout_ff = %.1f" [expr {1e15*[dict get $p c_out]}]]
+puts [format "cin_ff = %.1f" [expr {1e15*[dict get $p c_in]}]]
+puts [format "cbridge_ff = %.1f" [expr {1e15*[dict get $p c_bridge]}]]
+puts [format "buffer_gain = %.4f" [expr {[dict get $p buffer_gm]/[dict get $p buffer_g_low]}]]
+puts [format "buffer_rout_ohm = %.1f" [expr {1.0/[dict get $p buffer_g_low]}]]
+puts [format "buffer_rout_high_ohm = %.1f" [expr {1.0/[dict get $p buffer_g_high]}]]
+puts [format "buffer_gate_tau_ns = %.2f" [expr {1e9*[dict get $p buffer_gate_tau]}]]
+puts [format "vcr_vt_v = %.4f" [dict get $p vcr_vt]]
+puts [format "vcr_fit_worst_pct = %.3f" [dict get $p vcr_worst_pct]]
+puts [format "r_mos_kohm_code32 = %.4f" $r_mos]
+puts [format "dac_bottom_mv = %.1f" [expr {1e3*[dict get $p dac_bottom]}]]
+puts [format "dac_tap_error_mv = %.2f" [expr {1e3*$tap_error}]]
+foreach code $codes model $f0_model transistor $f0_transistor {
+    puts [format "f0_model_mhz_code%d = %.4f" $code $model]
+    puts [format "f0_transistor_mhz_code%d = %.4f" $code $transistor]
+}

@@ -1,0 +1,107 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module lowbiq(vin1, vin2, vin3, out, vcm, vc, c5, c4, c3, c2, c1, c0, vdd, vss);
+inout vin1, vin2, vin3, out, vcm, vc, c5, c4, c3, c2, c1, c0, vdd, vss;
+electrical vin1, vin2, vin3, out, vcm, vc, c5, c4, c3, c2, c1, c0, vdd, vss;
+electrical z, wn, drive, push, gate_lag;
+
+// FILTER CAPACITORS
+parameter real c_one = 5.0e-12 from (0:inf);
+parameter real c_two = 5.0e-12 from (0:inf);
+parameter real c_z = 0.26e-12 from [0:inf);      // z to ground, buffer gate and wiring
+parameter real c_out = 0.22e-12 from [0:inf);    // out to ground, without the bench's load
+parameter real c_in = 0.07e-12 from [0:inf);     // out to vin2 across the OTA's input
+parameter real c_bridge = 0.21e-12 from [0:inf); // wn to out through the gate bootstrap
+parameter real c_wn = 0.0 from [0:inf);
+
+// VDIBA
+parameter real gm = 720e-6 from (0:inf);
+parameter real gm_tau = 0.43e-9 from [0:inf);
+parameter real g_z = 13e-6 from [0:inf);         // output conductance at z
+parameter real buffer_gm = 2.3e-3 from (0:inf);  // M6, into wn
+parameter real buffer_tau = 0.0 from [0:inf);
+parameter real buffer_g_low = 2.5e-3 from (0:inf);
+parameter real buffer_g_high = 2.2e-3 from (0:inf);
+parameter real buffer_gate_tau = 10e-9 from (0:inf); // M5's gate follows wn above this
+
+// TRIODE RESISTOR
+parameter real vcr_slope = 8.0e-3 from (0:inf);
+parameter real vcr_vt = 0.5;
+parameter real vcr_knee = 0.04 from (0:inf);
+parameter real vcr_theta = 0.0 from [0:inf);
+
+// TUNE DAC
+// The string's design point, as the generator of the DAC netlist wrote it: taps are geometric in the
+// conductance of the vcr's law at tt, between the bottom replica's and vdd's overdrive.
+parameter real string_bottom = -0.0404;
+parameter real string_top = 0.3686;
+parameter real string_g0 = 155e-6 from (0:inf);
+parameter real string_slope = 7.594e-3 from (0:inf);
+parameter real string_knee = 0.045 from (0:inf);
+parameter real string_shift = 0.006;
+parameter real dac_bottom = 0.49;                 // vbot above vcm at this corner
+
+real code, threshold, ratio, g_code, veff, fraction, vbot, vgs, overdrive, g_channel;
+
+analog function real softplus;
+    input x, knee;
+    real x, knee;
+    begin
+        if (x/knee > 40.0)
+            softplus = x;
+        else
+            softplus = knee*ln(1.0 + exp(x/knee));
+    end
+endfunction
+
+analog begin
+    // CODE
+    threshold = 0.5*V(vdd, vss);
+    code = 0.0;
+    if (V(c5, vss) > threshold) code = code + 32.0;
+    if (V(c4, vss) > threshold) code = code + 16.0;
+    if (V(c3, vss) > threshold) code = code + 8.0;
+    if (V(c2, vss) > threshold) code = code + 4.0;
+    if (V(c1, vss) > threshold) code = code + 2.0;
+    if (V(c0, vss) > threshold) code = code + 1.0;
+
+    // GEOMETRIC STRING
+    ratio = pow(string_slope*softplus(string_top - string_shift, string_knee)/string_g0, 1.0/63.0);
+    g_code = string_g0*pow(ratio, code);
+    veff = string_shift + string_knee*ln(exp(g_code/(string_slope*string_knee)) - 1.0);
+    fraction = (veff - string_bottom)/(string_top - string_bottom);
+    vbot = V(vcm, vss) + dac_bottom;
+    V(vc, vss) <+ vbot + (V(vdd, vss) - vbot)*fraction;
+
+    // TRIODE RESISTOR
+    // The bootstrap holds the gate at a fixed drive above the channel, which sits at vcm.
+    vgs = V(vc, vcm);
+    overdrive = softplus(vgs - vcr_vt, vcr_knee);
+    g_channel = vcr_slope*overdrive/(1.0 + vcr_theta*overdrive);
+    I(wn, out) <+ g_channel*V(wn, out) + c_bridge*ddt(V(wn, out));
+
+    // OTA
+    I(drive, vss) <+ V(drive, vss) - V(out, vin2) + gm_tau*ddt(V(drive, vss));
+    I(z, vss) <+ -gm*V(drive, vss);
+    I(z, vss) <+ g_z*V(z, vcm);
+    I(z, vss) <+ c_z*ddt(V(z, vss));
+    I(z, vin3) <+ c_two*ddt(V(z, vin3));
+
+    // INVERTING BUFFER
+    // M6 drives wn from z, and M5 loads it, more weakly above the corner where its gate follows wn.
+    // Currents return to vss as in the supplies of the circuit, and vcm only sets the levels, because
+    // the vcm pin is a high-impedance reference.
+    I(push, vss) <+ V(push, vss) - V(z, vcm) + buffer_tau*ddt(V(push, vss));
+    I(gate_lag, vss) <+ V(gate_lag, vss) - V(wn, vcm) + buffer_gate_tau*ddt(V(gate_lag, vss));
+    I(wn, vss) <+ buffer_gm*V(push, vss);
+    I(wn, vss) <+ buffer_g_high*V(wn, vcm) + (buffer_g_low - buffer_g_high)*V(gate_lag, vss);
+    I(wn, vss) <+ c_wn*ddt(V(wn, vss));
+
+    // OUT
+    I(out, vin1) <+ c_one*ddt(V(out, vin1));
+    I(out, vin2) <+ c_in*ddt(V(out, vin2));
+    I(out, vss) <+ c_out*ddt(V(out, vss));
+end
+
+endmodule
