@@ -17,7 +17,7 @@ proc model::read_log {path} {
         }
         set numbers [regexp -all -inline {\S+} $values]
         foreach number $numbers {
-            if {![string is double -strict $number]} {
+            if {![finite $number]} {
                 error "$path: $name reads '$values', not numbers"
             }
         }
@@ -64,7 +64,7 @@ proc model::mul {a b} {
 proc model::div {a b} {
     lassign $a ar ai
     lassign $b br bi
-    set d [expr {$br*$br + $bi*$bi}]
+    set d [expr {double($br*$br + $bi*$bi)}]
     if {$d == 0} {
         error "division by zero"
     }
@@ -194,6 +194,11 @@ proc model::fit_triode {vgs_list g_list} {
 }
 
 # F0 ERROR
+# Tcl takes nan and inf for doubles, which no figure may be
+proc model::finite {value} {
+    expr {[string is double -strict $value] && [regexp {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$} $value]}
+}
+
 # Worst absolute error of the model's f0 against the transistors', in percent of the transistors'
 proc model::worst_error_pct {model_list transistor_list} {
     if {[llength $model_list] == 0 || [llength $model_list] != [llength $transistor_list]} {
@@ -201,7 +206,7 @@ proc model::worst_error_pct {model_list transistor_list} {
     }
     set worst -1.0
     foreach model $model_list transistor $transistor_list {
-        if {![string is double -strict $model] || ![string is double -strict $transistor] || $transistor <= 0} {
+        if {![finite $model] || ![finite $transistor] || $transistor <= 0} {
             error "f0 of $model against $transistor cannot be compared"
         }
         set error [expr {100.0*abs($model/$transistor - 1.0)}]

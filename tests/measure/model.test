@@ -1,0 +1,237 @@
+package require tcltest
+namespace import ::tcltest::*
+set ::model_procedures_only 1
+source [file join [file dirname [info script]] .. .. benches model.tcl]
+
+set pi [expr {acos(-1)}]
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance*abs($b)}
+}
+
+proc near_complex {a b tolerance} {
+    expr {[model::magnitude [model::sub $a $b]] <= $tolerance*[model::magnitude $b]}
+}
+
+# LOGS
+test log-values {names, single values and complex pairs read back} -body {
+    set path [makeFile "Note: noise\ngm_us = 723.5\nvin2_at_20e6_xcore.z = -1.0 2.5\nvcr = 0.5 1e-4\nvcr = 0.6 2e-4\n" model_a.log]
+    set figures [model::read_log $path]
+    list [model::figure $figures gm_us] [model::figure $figures vin2_at_20e6_xcore.z 2] [dict get $figures vcr]
+} -result {723.5 {-1.0 2.5} {{0.5 1e-4} {0.6 2e-4}}}
+
+test log-missing {a log that was never written fails} -body {
+    model::read_log [file join [temporaryDirectory] no_such.log]
+} -returnCodes error -match glob -result {*no log}
+
+test log-garbled {a value that is not a number fails} -body {
+    model::read_log [makeFile "gm_us = 7.2Note: gmin stepping\n" model_b.log]
+} -returnCodes error -match glob -result {*not numbers}
+
+test log-nan {a value that came out as nan fails} -body {
+    model::read_log [makeFile "gm_us = nan\n" model_g.log]
+} -returnCodes error -match glob -result {*not numbers}
+
+test log-empty {a log with no figure fails} -body {
+    model::read_log [makeFile "Error: no such vector\n" model_c.log]
+} -returnCodes error -match glob -result {*no figures}
+
+test figure-twice {a name printed twice is not taken as one figure} -body {
+    model::figure [dict create f0 {12.0 13.0}] f0
+} -returnCodes error -result {f0 was printed 2 times}
+
+test figure-absent {a figure that was not printed fails} -body {
+    model::figure [dict create f0 {12.0}] q
+} -returnCodes error -result {q was not printed}
+
+test figure-pair {a real number where a complex pair is expected fails} -body {
+    model::figure [dict create z {1.0}] z 2
+} -returnCodes error -result {z holds 1 numbers, not 2}
+
+# COMPLEX ARITHMETIC
+test complex-division {(1 + 2j) / (3 - 4j) is -0.2 + 0.4j} -body {
+    lmap part [model::div {1 2} {3 -4}] {format %.6f $part}
+} -result {-0.200000 0.400000}
+
+test complex-phase {a lag reads negative} -body {
+    format %.3f [model::phase {1 -1}]
+} -result -45.000
+
+test solve-two {two equations give back their unknowns} -body {
+    set x {1 2}
+    set y {-3 0.5}
+    set a1 {2 1}
+    set b1 {0 1}
+    set a2 {1 -1}
+    set b2 {4 0}
+    set c1 [model::add [model::mul $x $a1] [model::mul $y $b1]]
+    set c2 [model::add [model::mul $x $a2] [model::mul $y $b2]]
+    lassign [model::solve $a1 $b1 $c1 $a2 $b2 $c2] xs ys
+    list [near_complex $xs $x 1e-12] [near_complex $ys $y 1e-12]
+} -result {1 1}
+
+test solve-alike {two excitations that drive alike fail} -body {
+    model::solve {1 0} {2 0} {1 0} {2 0} {4 0} {3 0}
+} -returnCodes error -match glob -result {*do not separate*}
+
+test solve-three-alike {three rows of which two are alike fail} -body {
+    model::solve3 {{{1 0} {2 0} {3 0} {1 0}} {{2 0} {4 0} {6 0} {5 0}} {{0 1} {1 0} {0 0} {1 0}}}
+} -returnCodes error -match glob -result {*do not separate*}
+
+# NODE EQUATIONS
+# Probes made up for three excitations, with the node that closes each equation computed from known
+# admittances, so that the solver must give those admittances back.
+proc excitations {} {
+    list [dict create current {0 0} out {0.1 -0.9} vin1 {0.03 0} vin2 {1 0} vin3 {-0.04 -0.03} z {-1.0 1.2} wn {0.8 -1.1}] \
+         [dict create current {0 0} out {-0.8 0.04} vin1 {0 -0.03} vin2 {0 0} vin3 {0.97 0} z {1.0 0.9} wn {-0.9 -0.75}] \
+         [dict create current {1 0} out {1600 -230} vin1 {9 51} vin2 {0.1 0.6} vin3 {55 -10} z {-260 -1770} wn {530 1350}]
+}
+
+test z-node-known {gm, the z admittance and the feedback from vin2 come back} -body {
+    set s [list 0 [expr {2*$pi*20e6}]]
+    set c2 5e-12
+    set gm {7.2e-4 -3.9e-5}
+    set yz {1.3e-5 3.3e-5}
+    set yf {0 2e-7}
+    set closed {}
+    foreach e [excitations] {
+        # solve for vin3: s C2 (z - vin3) = gm (out - vin2) - yz z - yf (z - vin2)
+        set z [dict get $e z]
+        set p [dict get $e vin2]
+        set rest [model::sub [model::sub [model::mul $gm [model::sub [dict get $e out] $p]] [model::mul $yz $z]] [model::mul $yf [model::sub $z $p]]]
+        dict set e vin3 [model::sub $z [model::div $rest [model::mul $s [list $c2 0]]]]
+        lappend closed $e
+    }
+    lassign [model::z_node $s $c2 $closed] gm_found yz_found yf_found
+    list [near_complex $gm_found $gm 1e-9] [near_complex $yz_found $yz 1e-9] [near_complex $yf_found $yf 1e-6]
+} -result {1 1 1}
+
+test z-node-sign {an OTA that sinks where it should source reads a negative gm} -body {
+    set s [list 0 [expr {2*$pi*20e6}]]
+    set closed {}
+    foreach e [excitations] {
+        set z [dict get $e z]
+        set rest [model::mul {-7.2e-4 0} [model::sub [dict get $e out] [dict get $e vin2]]]
+        dict set e vin3 [model::sub $z [model::div $rest [model::mul $s {5e-12 0}]]]
+        lappend closed $e
+    }
+    expr {[lindex [lindex [model::z_node $s 5e-12 $closed] 0] 0] < 0}
+} -result 1
+
+test out-node-and-buffer-known {the vcr, the shunts at out and the buffer come back} -body {
+    set s [list 0 [expr {2*$pi*20e6}]]
+    set c1 5e-12
+    set yout {2e-6 2.7e-5}
+    set yv {2.1e-4 2.7e-5}
+    set yin {0 9e-6}
+    set gb {2.3e-3 -3e-5}
+    set yb {2.3e-3 -1.7e-4}
+    set closed {}
+    foreach e [excitations] {
+        # vin1 closes the out node, and wn comes from the buffer given z and out
+        set o [dict get $e out]
+        set z [dict get $e z]
+        set w [model::div [model::sub [model::mul $yv $o] [model::mul $gb $z]] [model::add $yb $yv]]
+        dict set e wn $w
+        set shunt [model::add [model::add [model::mul $yout $o] [model::mul $yv [model::sub $o $w]]] \
+            [model::mul $yin [model::sub $o [dict get $e vin2]]]]
+        set across [model::sub [dict get $e current] $shunt]
+        dict set e vin1 [model::sub $o [model::div $across [model::mul $s [list $c1 0]]]]
+        lappend closed $e
+    }
+    lassign [model::out_node $s $c1 $closed] yout_found yv_found yin_found
+    lassign [model::buffer $yv_found [lrange $closed 1 2]] gb_found yb_found
+    list [near_complex $yout_found $yout 1e-6] [near_complex $yv_found $yv 1e-9] [near_complex $yin_found $yin 1e-6] \
+        [near_complex $gb_found $gb 1e-9] [near_complex $yb_found $yb 1e-9]
+} -result {1 1 1 1 1}
+
+# ONE POLE
+test pole-known {720 uS with a 0.43 ns pole come back, not twice or half} -body {
+    set values {}
+    foreach f {10e6 20e6 30e6} {
+        lappend values [model::div {720e-6 0} [list 1 [expr {2*$pi*$f*0.43e-9}]]]
+    }
+    lassign [model::pole {10e6 20e6 30e6} $values] g tau
+    list [near $g 720e-6 1e-9] [near $tau 0.43e-9 1e-9]
+} -result {1 1}
+
+test pole-lead {a lead reads as a negative time constant} -body {
+    set values {}
+    foreach f {10e6 20e6} {
+        lappend values [model::div {1e-3 0} [list 1 [expr {-2*$pi*$f*1e-10}]]]
+    }
+    expr {[lindex [model::pole {10e6 20e6} $values] 1] < 0}
+} -result 1
+
+# BUFFER OUTPUT ADMITTANCE
+test admittance-known {the buffer's low and high conductance, corner and capacitance come back} -body {
+    set law [dict create g_low 2.54e-3 g_high 2.16e-3 tau 8.7e-9 c 0.26e-12]
+    set frequencies {10e6 20e6 30e6}
+    set values [lmap f $frequencies {model::admittance $law $f}]
+    set found [model::fit_admittance $frequencies $values]
+    list [near [dict get $found g_low] 2.54e-3 1e-3] [near [dict get $found g_high] 2.16e-3 1e-3] \
+        [near [dict get $found tau] 8.7e-9 1e-2] [near [dict get $found c] 0.26e-12 2e-2]
+} -result {1 1 1 1}
+
+test admittance-short {two frequencies do not fix four values} -body {
+    model::fit_admittance {10e6 20e6} {{2e-3 0} {2e-3 -1e-4}}
+} -returnCodes error -match glob -result {*three frequencies*}
+
+# TRIODE LAW
+test triode-known {a conductance sweep made by the law gives the law back} -body {
+    set law [dict create slope 8.9e-3 vt 0.53 knee 0.046 theta 0.3]
+    set vgs_list {}
+    set g_list {}
+    for {set i 0} {$i < 25} {incr i} {
+        set vgs [expr {0.47 + 0.43*$i/24.0}]
+        lappend vgs_list $vgs
+        lappend g_list [model::triode $law $vgs]
+    }
+    set found [model::fit_triode $vgs_list $g_list]
+    list [expr {[dict get $found worst_pct] < 0.05}] [near [dict get $found vt] 0.53 0.01] \
+        [near [dict get $found slope] 8.9e-3 0.02]
+} -result {1 1 1}
+
+test triode-negative {a negative conductance is no triode channel and fails} -body {
+    model::fit_triode {0.5 0.6 0.7 0.8 0.9 1.0} {1e-4 2e-4 -3e-4 4e-4 5e-4 6e-4}
+} -returnCodes error -match glob -result {*not a triode channel}
+
+test triode-short {three points do not fix the law} -body {
+    model::fit_triode {0.5 0.6 0.7} {1e-4 2e-4 3e-4}
+} -returnCodes error -match glob -result {*holds 3 gate voltages*}
+
+# F0 ERROR
+test error-worst-first {the worst code is found when it comes first} -body {
+    format %.3f [model::worst_error_pct {10.5 20.0 30.0} {10.0 20.1 30.0}]
+} -result 5.000
+
+test error-worst-last {and when it comes last, whatever its sign} -body {
+    format %.3f [model::worst_error_pct {10.0 20.1 28.5} {10.0 20.0 30.0}]
+} -result 5.000
+
+test error-count {unequal lists of f0 fail} -body {
+    model::worst_error_pct {10.0 20.0} {10.0}
+} -returnCodes error -result {2 model and 1 transistor f0s}
+
+test error-garbled {an f0 that is not a number fails} -body {
+    model::worst_error_pct {10.0 nan} {10.0 20.0}
+} -returnCodes error -match glob -result {*cannot be compared}
+
+# CAPACITORS FROM THE NETLIST
+test capacitors-found {the MIM units and the wiring across C1 and C2 are copied, in either node order} -body {
+    set path [makeFile ".subckt lowbiq_core vin1 out z\nX1 out vin1 sky130_fd_pr__cap_mim_m3_1 l=24.33 w=24.33\nX2 z vin3 sky130_fd_pr__cap_mim_m3_1 l=24.33 w=24.33\nCw1 vin3 z 2.1e-13\nCw2 out vss 3e-14\n.ends lowbiq_core\n" model_d.spice]
+    split [capacitor_copies $path] \n
+} -result {{Xc1_1 c1_top 0 sky130_fd_pr__cap_mim_m3_1 l=24.33 w=24.33} {Xc2_1 c2_top 0 sky130_fd_pr__cap_mim_m3_1 l=24.33 w=24.33} {Cc2_2 c2_top 0 2.1e-13}}
+
+test capacitors-missing {a core without C2's units fails} -body {
+    capacitor_copies [makeFile ".subckt lowbiq_core vin1 out\nX1 out vin1 sky130_fd_pr__cap_mim_m3_1 l=24.33 w=24.33\n.ends lowbiq_core\n" model_e.spice]
+} -returnCodes error -result {no MIM unit between z and vin3 in lowbiq_core}
+
+test capacitors-device {a transistor across C1 is not taken for a capacitor} -body {
+    capacitor_copies [makeFile ".subckt lowbiq_core vin1 out\nX1 out vin1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends lowbiq_core\n" model_f.spice]
+} -returnCodes error -match glob -result {*is not a capacitor}
+
+# A failed case must fail the make target, which tcltest alone does not do
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
