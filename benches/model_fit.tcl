@@ -95,14 +95,18 @@ proc model::solve {a1 b1 c1 a2 b2 c2} {
 }
 
 # TRIODE CONDUCTANCE
-# g = slope u / (1 + theta u), with u = knee ln(1 + exp((vgs - vt) / knee)) the overdrive
-# smoothed through threshold. The same law is in the Verilog-A model.
+# g = slope u / (1 + theta u), with u = knee ln(1 + exp(x)) / (1 + exp(-x)) and x = (vgs - vt) / knee,
+# the EKV interpolation of the channel conductance at zero drain-source voltage, from weak to strong
+# inversion. The same law is in the Verilog-A model.
 proc model::overdrive {vt knee vgs} {
     set x [expr {($vgs - $vt)/$knee}]
     if {$x > 40} {
         return [expr {$vgs - $vt}]
     }
-    expr {$knee*log(1.0 + exp($x))}
+    if {$x < -40} {
+        return [expr {$knee*exp(2*$x)}]
+    }
+    expr {$knee*log(1.0 + exp($x))/(1.0 + exp(-$x))}
 }
 
 proc model::triode {law vgs} {

@@ -44,6 +44,21 @@ parameter real dac_bottom = 0.49;                 // vbot above vcm at this corn
 
 real code, threshold, ratio, g_code, veff, fraction, vbot, vgs, overdrive, g_channel;
 
+// EKV's interpolation of the channel conductance at zero drain-source voltage, weak to strong inversion
+analog function real overdrive_of;
+    input x, knee;
+    real x, knee;
+    begin
+        if (x/knee > 40.0)
+            overdrive_of = x;
+        else if (x/knee < -40.0)
+            overdrive_of = knee*exp(2.0*x/knee);
+        else
+            overdrive_of = knee*ln(1.0 + exp(x/knee))/(1.0 + exp(-x/knee));
+    end
+endfunction
+
+// the string generator's own conductance law, which set the taps
 analog function real softplus;
     input x, knee;
     real x, knee;
@@ -77,7 +92,7 @@ analog begin
     // TRIODE RESISTOR
     // The bootstrap holds the gate at a fixed drive above the channel, which sits at vcm.
     vgs = V(vc, vcm);
-    overdrive = softplus(vgs - vcr_vt, vcr_knee);
+    overdrive = overdrive_of(vgs - vcr_vt, vcr_knee);
     g_channel = vcr_slope*overdrive/(1.0 + vcr_theta*overdrive);
     I(wn, out) <+ g_channel*V(wn, out) + c_bridge*ddt(V(wn, out));
 
