@@ -32,7 +32,12 @@ proc run {name text} {
     puts -nonewline $file $text
     close $file
     set messages [file join $folder $name.stderr]
-    if {[catch {exec ngspice -b $deck > $log 2> $messages} message]} {
+    # in the run's folder, so that files the deck writes stay there
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck > $log 2> $messages} message]
+    cd $here
+    if {$failed} {
         error "ngspice $name failed, see $log: $message"
     }
     set lines {}
@@ -126,6 +131,44 @@ proc characterise {} {
         @CELLS@ $kit_cells @GATE@ 1.5 @CAPACITORS@ [capacitor_copies $env(SIGNOFF_NETLIST)] \
         @TAPS@ $taps @EXCITATIONS@ [join $excitations \n] @POINTS@ $vcr_points]]
     return [run model_core $deck]
+}
+
+# LARGE SIGNAL
+# The VDIBA's and the vcr's shapes from DC sweeps of the schematic cells, which the extraction's
+# capacitances do not change, at the gate voltage of code 32
+proc sweep_lines {name source from to x y} {
+    join [list "dc $source $from $to 0.01" "let x = $x" "let y = $y" "let n = 0" \
+        "while n < length(x)" "  let xn = x\[n\]" "  let yn = y\[n\]" "  echo \"$name = \$&xn \$&yn\"" \
+        "  let n = n + 1" "end" "destroy \$curplot"] \n
+}
+
+proc large_signal {p} {
+    global env root
+    set gate [expr {[lindex [dict get $p taps] 32] - [dict get $p vcm]}]
+    set sweeps [join [list \
+        [sweep_lines ota vd -0.25 0.25 {v(out_ota) - v(vcm)} {i(vz)}] \
+        [sweep_lines buffer vzb {$zlow} {$zhigh} {v(z_buffer) - $z0} {v(wn_buffer)}] \
+        [sweep_lines vcr vds -0.15 0.15 {v(drain) - v(source)} {-i(vds)}]] \n]
+    set figures [run model_blocks [template model_blocks.sp [list @HEADER@ $env(SIGNOFF_HEADER) @ROOT@ $root \
+        @GATE@ $gate @SWEEPS@ $sweeps]]]
+    foreach name {ota buffer vcr} {
+        set x_list {}
+        set y_list {}
+        foreach point [dict get $figures $name] {
+            lappend x_list [lindex $point 0]
+            lappend y_list [lindex $point 1]
+        }
+        set sweep($name) [list $x_list $y_list]
+    }
+    lassign [model::compression {*}$sweep(ota)] slope k2 k3
+    dict set p ota_k2 $k2
+    dict set p ota_k3 $k3
+    lassign [model::square_law {*}$sweep(buffer)] slope overdrive
+    dict set p buffer_overdrive $overdrive
+    lassign [model::expansion {*}$sweep(vcr)] slope k1 k3
+    dict set p vcr_k1 $k1
+    dict set p vcr_k3 $k3
+    return $p
 }
 
 proc parameters {figures} {
@@ -223,9 +266,11 @@ proc model_card {p} {
                         gm gm gm_tau gm_tau g_z g_z buffer_gm buffer_gm buffer_tau buffer_tau
                         buffer_g_low buffer_g_low buffer_g_high buffer_g_high buffer_gate_tau buffer_gate_tau
                         vcr_slope vcr_slope vcr_vt vcr_vt vcr_knee vcr_knee vcr_theta vcr_theta
-                        dac_bottom dac_bottom} {
+                        dac_bottom dac_bottom ota_k2 ota_k2 ota_k3 ota_k3 buffer_overdrive buffer_overdrive
+                        vcr_k1 vcr_k1 vcr_k3 vcr_k3} {
         set value [dict get $p $key]
-        if {![string is double -strict $value] || ($name ni {vcr_vt dac_bottom} && $value < 0)} {
+        set signed {vcr_vt dac_bottom ota_k2 ota_k3 vcr_k1 vcr_k3}
+        if {![model::finite $value] || ($name ni $signed && $value < 0)} {
             error "model parameter $name came out as $value"
         }
         lappend card "+ $name=[format %.6g $value]"
@@ -259,7 +304,10 @@ if {[catch {
     if {![file exists $osdi]} {
         error "$osdi is missing, make model builds it"
     }
-    set p [parameters [characterise]]
+    set p [large_signal [parameters [characterise]]]
+    set card [open [file join $folder lowbiq_model.card] w]
+    puts $card ".model lowbiq_model lowbiq\n[model_card $p]"
+    close $card
 
     set transistor [run model_filter [template model_filter.sp [list @HEADER@ $env(SIGNOFF_HEADER) \
         @NETLIST@ $env(SIGNOFF_NETLIST) @CELLS@ $kit_cells @ROOT@ $root @CODES@ [filter_lines $f0_lines]]]]
@@ -310,6 +358,9 @@ puts [format "vcr_vt_v = %.4f" [dict get $p vcr_vt]]
 puts [format "vcr_fit_worst_pct = %.3f" [dict get $p vcr_worst_pct]]
 puts [format "r_mos_kohm_code32 = %.4f" $r_mos]
 puts [format "dac_bottom_mv = %.1f" [expr {1e3*[dict get $p dac_bottom]}]]
+puts [format "ota_k3_per_v2 = %.3f" [dict get $p ota_k3]]
+puts [format "buffer_overdrive_v = %.3f" [dict get $p buffer_overdrive]]
+puts [format "vcr_k1_per_v = %.3f" [dict get $p vcr_k1]]
 puts [format "dac_tap_error_mv = %.2f" [expr {1e3*$tap_error}]]
 foreach code $codes model $f0_model transistor $f0_transistor {
     puts [format "f0_model_mhz_code%d = %.4f" $code $model]

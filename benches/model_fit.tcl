@@ -403,3 +403,121 @@ proc model::fit_admittance {frequencies values} {
     }
     return $best
 }
+
+# LARGE-SIGNAL SHAPE
+# Least squares of y against three functions of x, each given as an expression in $x. The sweep is
+# scaled to its widest point first, so that the three columns are alike in size.
+proc model::shape {x_list y_list functions} {
+    if {[llength $x_list] < 6 || [llength $x_list] != [llength $y_list] || [llength $functions] != 3} {
+        error "a shape needs six points or more and three functions"
+    }
+    set widest 0.0
+    foreach x $x_list {
+        set widest [expr {max($widest, abs($x))}]
+    }
+    if {$widest == 0} {
+        error "the sweep does not move"
+    }
+    set rows {}
+    foreach x_value $x_list y $y_list {
+        set x [expr {$x_value/$widest}]
+        set row {}
+        foreach function $functions {
+            lappend row [expr $function]
+        }
+        lappend rows [concat $row $y]
+    }
+    set normal {}
+    for {set i 0} {$i < 3} {incr i} {
+        set normal_row {}
+        for {set j 0} {$j < 4} {incr j} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $i]*[lindex $row $j]}]
+            }
+            lappend normal_row [list $sum 0]
+        }
+        lappend normal $normal_row
+    }
+    set coefficients {}
+    foreach value [solve3 $normal] {
+        lappend coefficients [lindex $value 0]
+    }
+    return [list $coefficients $widest]
+}
+
+# Relative coefficients of a transfer y = y0 + a (x + k2 x^2 + k3 x^3), so k2 in 1/V and k3 in 1/V^2,
+# with y0 read at the point nearest the centre of the sweep
+proc model::compression {x_list y_list} {
+    set centre 0
+    for {set i 1} {$i < [llength $x_list]} {incr i} {
+        if {abs([lindex $x_list $i]) < abs([lindex $x_list $centre])} {
+            set centre $i
+        }
+    }
+    set y0 [lindex $y_list $centre]
+    set shifted [lmap y $y_list {expr {$y - $y0}}]
+    lassign [shape $x_list $shifted {{$x} {$x*$x} {$x*$x*$x}}] coefficients widest
+    lassign $coefficients a1 a2 a3
+    if {$a1 == 0} {
+        error "the sweep has no slope at its centre"
+    }
+    list [expr {$a1/$widest}] [expr {$a2/$a1/$widest}] [expr {$a3/$a1/$widest/$widest}]
+}
+
+# The vcr's current about a fixed channel mean, i = g v (1 + k1 |v| + k3 v^2)
+proc model::expansion {x_list y_list} {
+    lassign [shape $x_list $y_list {{$x} {$x*abs($x)} {$x*$x*$x}}] coefficients widest
+    lassign $coefficients a1 a2 a3
+    if {$a1 == 0} {
+        error "the sweep has no slope at its centre"
+    }
+    list [expr {$a1/$widest}] [expr {$a2/$a1/$widest}] [expr {$a3/$a1/$widest/$widest}]
+}
+
+# A class-A stage whose device starts at overdrive v and turns off as x rises:
+# y = y0 + a h(x), h = x - x^2 / (2 v) below v and v / 2 above, the square law's loss of current.
+# a comes from least squares for each v, and v from a search that narrows around the best.
+proc model::class_a {v x} {
+    expr {$x < $v ? $x - $x*$x/(2.0*$v) : $v/2.0}
+}
+
+proc model::square_law {x_list y_list} {
+    if {[llength $x_list] < 6 || [llength $x_list] != [llength $y_list]} {
+        error "a square law needs six points or more"
+    }
+    set centre 0
+    for {set i 1} {$i < [llength $x_list]} {incr i} {
+        if {abs([lindex $x_list $i]) < abs([lindex $x_list $centre])} {
+            set centre $i
+        }
+    }
+    set y0 [lindex $y_list $centre]
+    set low [expr {log(0.02)}]
+    set high [expr {log(20.0)}]
+    set best {}
+    for {set round 0} {$round < 6} {incr round} {
+        for {set i 0} {$i <= 20} {incr i} {
+            set v [expr {exp($low + ($high - $low)*$i/20.0)}]
+            set shh 0.0
+            set shy 0.0
+            foreach x $x_list y $y_list {
+                set h [class_a $v $x]
+                set shh [expr {$shh + $h*$h}]
+                set shy [expr {$shy + $h*($y - $y0)}]
+            }
+            set a [expr {$shy/$shh}]
+            set residual 0.0
+            foreach x $x_list y $y_list {
+                set residual [expr {$residual + ($y - $y0 - $a*[class_a $v $x])**2}]
+            }
+            if {$best eq {} || $residual < [lindex $best 2]} {
+                set best [list $a $v $residual]
+            }
+        }
+        set step [expr {($high - $low)/10.0}]
+        set low [expr {log([lindex $best 1]) - $step}]
+        set high [expr {log([lindex $best 1]) + $step}]
+    }
+    lrange $best 0 1
+}

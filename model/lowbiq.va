@@ -25,6 +25,17 @@ parameter real buffer_g_low = 2.5e-3 from (0:inf);
 parameter real buffer_g_high = 2.2e-3 from (0:inf);
 parameter real buffer_gate_tau = 10e-9 from (0:inf); // M5's gate follows wn above this
 
+// LARGE SIGNAL
+// The OTA as x + k2 x^2 + k3 x^3 of its input within the characterised range and straight beyond it.
+// M6 loses current by the square law and is off above buffer_overdrive. The vcr's current about a
+// fixed channel mean is g v (1 + k1 |v| + k3 v^2).
+parameter real ota_k2 = 0.0;
+parameter real ota_k3 = 0.0;
+parameter real ota_range = 0.25 from (0:inf);
+parameter real buffer_overdrive = 1.0e3 from (0:inf);
+parameter real vcr_k1 = 0.0;
+parameter real vcr_k3 = 0.0;
+
 // TRIODE RESISTOR
 parameter real vcr_slope = 8.0e-3 from (0:inf);
 parameter real vcr_vt = 0.5;
@@ -43,6 +54,7 @@ parameter real string_shift = 0.006;
 parameter real dac_bottom = 0.49;                 // vbot above vcm at this corner
 
 real code, threshold, ratio, g_code, veff, fraction, vbot, vgs, overdrive, g_channel;
+real across, difference, limit, shape, follow, buffer_shape;
 
 // EKV's interpolation of the channel conductance at zero drain-source voltage, weak to strong inversion
 analog function real overdrive_of;
@@ -94,11 +106,21 @@ analog begin
     vgs = V(vc, vcm);
     overdrive = overdrive_of(vgs - vcr_vt, vcr_knee);
     g_channel = vcr_slope*overdrive/(1.0 + vcr_theta*overdrive);
-    I(wn, out) <+ g_channel*V(wn, out) + c_bridge*ddt(V(wn, out));
+    across = V(wn, out);
+    I(wn, out) <+ g_channel*across*(1.0 + vcr_k1*abs(across) + vcr_k3*across*across);
+    I(wn, out) <+ c_bridge*ddt(V(wn, out));
 
     // OTA
     I(drive, vss) <+ V(drive, vss) - V(out, vin2) + gm_tau*ddt(V(drive, vss));
-    I(z, vss) <+ -gm*V(drive, vss);
+    difference = V(drive, vss);
+    if (abs(difference) <= ota_range)
+        shape = difference*(1.0 + ota_k2*difference + ota_k3*difference*difference);
+    else begin
+        limit = (difference > 0.0) ? ota_range : -ota_range;
+        shape = limit*(1.0 + ota_k2*limit + ota_k3*limit*limit)
+            + (1.0 + 2.0*ota_k2*limit + 3.0*ota_k3*limit*limit)*(difference - limit);
+    end
+    I(z, vss) <+ -gm*shape;
     I(z, vss) <+ g_z*V(z, vcm);
     I(z, vss) <+ c_z*ddt(V(z, vss));
     I(z, vin3) <+ c_two*ddt(V(z, vin3));
@@ -109,7 +131,12 @@ analog begin
     // the vcm pin is a high-impedance reference.
     I(push, vss) <+ V(push, vss) - V(z, vcm) + buffer_tau*ddt(V(push, vss));
     I(gate_lag, vss) <+ V(gate_lag, vss) - V(wn, vcm) + buffer_gate_tau*ddt(V(gate_lag, vss));
-    I(wn, vss) <+ buffer_gm*V(push, vss);
+    follow = V(push, vss);
+    if (follow < buffer_overdrive)
+        buffer_shape = follow - follow*follow/(2.0*buffer_overdrive);
+    else
+        buffer_shape = 0.5*buffer_overdrive;
+    I(wn, vss) <+ buffer_gm*buffer_shape;
     I(wn, vss) <+ buffer_g_high*V(wn, vcm) + (buffer_g_low - buffer_g_high)*V(gate_lag, vss);
     I(wn, vss) <+ c_wn*ddt(V(wn, vss));
 

@@ -200,6 +200,58 @@ test triode-short {three points do not fix the law} -body {
     model::fit_triode {0.5 0.6 0.7} {1e-4 2e-4 3e-4}
 } -returnCodes error -match glob -result {*holds 3 gate voltages*}
 
+# LARGE-SIGNAL SHAPE
+test compression-known {a transfer with known square and cube terms about an offset gives them back} -body {
+    set x_list {}
+    set y_list {}
+    for {set i -20} {$i <= 20} {incr i} {
+        set x [expr {$i*0.01}]
+        lappend x_list $x
+        lappend y_list [expr {0.9 - 2.0*($x + 0.3*$x*$x - 1.5*$x*$x*$x)}]
+    }
+    lassign [model::compression $x_list $y_list] a k2 k3
+    list [near $a -2.0 1e-9] [near $k2 0.3 1e-9] [near $k3 -1.5 1e-9]
+} -result {1 1 1}
+
+test expansion-known {a conductance rising 12% at 100 mV reads 1.2 per volt, not its square} -body {
+    set x_list {}
+    set y_list {}
+    for {set i -25} {$i <= 25} {incr i} {
+        set v [expr {$i*0.01}]
+        lappend x_list $v
+        lappend y_list [expr {1e-3*$v*(1 + 1.2*abs($v))}]
+    }
+    lassign [model::expansion $x_list $y_list] g k1 k3
+    list [near $g 1e-3 1e-9] [near $k1 1.2 1e-9] [expr {abs($k3) < 1e-9}]
+} -result {1 1 1}
+
+test square-law-known {a stage that turns off at 0.3 V gives 0.3 V back, and its gain's sign} -body {
+    set x_list {}
+    set y_list {}
+    for {set i -25} {$i <= 25} {incr i} {
+        set x [expr {$i*0.01}]
+        lappend x_list $x
+        lappend y_list [expr {0.9 - 0.7*[model::class_a 0.3 $x]}]
+    }
+    lassign [model::square_law $x_list $y_list] a v
+    list [near $a -0.7 1e-3] [near $v 0.3 1e-3]
+} -result {1 1}
+
+test square-law-linear {a straight line reads as an overdrive far beyond the sweep} -body {
+    set x_list {}
+    set y_list {}
+    for {set i -25} {$i <= 25} {incr i} {
+        lappend x_list [expr {$i*0.01}]
+        lappend y_list [expr {0.5 + 2.0*$i*0.01}]
+    }
+    lassign [model::square_law $x_list $y_list] a v
+    list [near $a 2.0 1e-2] [expr {$v > 5}]
+} -result {1 1}
+
+test shape-flat {a sweep that does not move fails} -body {
+    model::compression {0 0 0 0 0 0} {1 2 3 4 5 6}
+} -returnCodes error -result {the sweep does not move}
+
 # F0 ERROR
 test error-worst-first {the worst code is found when it comes first} -body {
     format %.3f [model::worst_error_pct {10.5 20.0 30.0} {10.0 20.1 30.0}]

@@ -1,0 +1,59 @@
+VDIBA and vcr at large signal, for the model's compression terms
+.include @HEADER@
+.include @ROOT@/cells/vdiba.spice
+.include @ROOT@/cells/bias.spice
+
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+vcmsrc vcm 0 {vdd/2}
+bibias vdd ibias i=20u*(temper+273.15)/300.15
+
+* FILTER LOOP FOR THE OPERATING POINT
+* as the VDIBA's operating point bench closes it, with the vcr at the gate voltage of code 32
+xbias ibias vcm vb5 vdd 0 bias
+xv out vcm z wn ibias vb5 vdd 0 vdiba
+xvcr wn vc out vcm sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+vvc vc vcm @GATE@
+xc1 out 0 sky130_fd_pr__cap_mim_m3_1 w=49 l=49
+xc2 z 0 sky130_fd_pr__cap_mim_m3_1 w=49 l=49
+
+* OTA WITH Z HELD
+* z at its operating point, so the current in vz is the OTA's output current as out_ota moves
+bibias_ota vdd ibias_ota i=20u*(temper+273.15)/300.15
+xbias_ota ibias_ota vcm vb5_ota vdd 0 bias
+xv_ota out_ota vcm z_ota wn_ota ibias_ota vb5_ota vdd 0 vdiba
+xvcr_ota wn_ota vc out_ota vcm sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+vz z_ota 0 0.9
+vd out_ota vcm 0
+
+* BUFFER WITH Z DRIVEN
+* out held at vcm, so the vcr loads wn as in the filter
+bibias_buffer vdd ibias_buffer i=20u*(temper+273.15)/300.15
+xbias_buffer ibias_buffer vcm vb5_buffer vdd 0 bias
+xv_buffer vcm vcm z_buffer wn_buffer ibias_buffer vb5_buffer vdd 0 vdiba
+xvcr_buffer wn_buffer vc vcm vcm sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+vzb z_buffer 0 0.9
+
+* VCR ABOUT A FIXED CHANNEL MEAN
+* drain and source move apart about vcm with the gate fixed above it, which the bootstrap aims at
+vds drain vcm 0
+ehalf source vcm drain vcm -1
+xvcr_alone drain vc source vcm sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+.control
+set num_threads=1
+op
+let z0 = v(z)
+let wn0 = v(wn)
+set z0 = "$&z0"
+echo "block_z_v = $&z0"
+echo "block_wn_v = $&wn0"
+let zlow = z0 - 0.25
+let zhigh = z0 + 0.25
+set zlow = "$&zlow"
+set zhigh = "$&zhigh"
+alter vz dc = $z0
+alter vzb dc = $z0
+@SWEEPS@
+.endc
+.end

@@ -1,0 +1,52 @@
+package require tcltest
+namespace import ::tcltest::*
+set ::records_procedures_only 1
+source [file join [file dirname [info script]] .. .. doc model_records.tcl]
+
+proc corner_folder {corner text} {
+    set folder [makeDirectory records_[clock clicks]]
+    file mkdir [file join $folder $corner]
+    set file [open [file join $folder $corner results.txt] w]
+    puts -nonewline $file $text
+    close $file
+    return $folder
+}
+
+# RESULTS
+test load-figures {records and figures read back under their names} -body {
+    set folder [corner_folder tt "sweep f0_code0_mhz = 11.11\ncalibration_phase2 code_found = 33\n"]
+    lassign [records::load $folder tt] figures failures
+    list [dict get $figures sweep.f0_code0_mhz] [dict get $figures calibration_phase2.code_found] $failures
+} -result {11.11 33 {}}
+
+test load-failure {a failed record is kept with its reason} -body {
+    set folder [corner_folder ss_hot "distortion failed: ngspice model_thd failed\n"]
+    lindex [records::load $folder ss_hot] 1
+} -result {{ss_hot, distortion: ngspice model_thd failed}}
+
+test load-garbled {a line that is neither a figure nor a failure is a failure} -body {
+    set folder [corner_folder tt "sweep f0_code0_mhz 11.11\n"]
+    lindex [records::load $folder tt] 1
+} -result {{tt: unreadable line 'sweep f0_code0_mhz 11.11'}}
+
+test load-missing {a corner without results failed as a whole} -body {
+    lindex [records::load [makeDirectory records_empty] ff_cold] 1
+} -result {{ff_cold: no results, the corner's run did not finish}}
+
+test value-absent {a figure that is missing shows as failed, never as a number} -body {
+    records::value [dict create sweep.f0_code1_mhz 11.34] sweep.f0_code2_mhz %.2f
+} -result failed
+
+# PAGE
+test page-counts-failures {the page lists each failure, and its script then exits with an error} -body {
+    set folder [corner_folder tt "distortion failed: no f0 against code\n"]
+    set script [file join [file dirname [info script]] .. .. doc model_records.tcl]
+    set status [catch {exec tclsh $script $folder} text options]
+    list $status [lindex [dict get $options -errorcode] 2] [string match "*- tt, distortion: no f0 against code*" $text] \
+        [string match "*- ss_cold: no results*" $text] [string match "*Code  tt*" $text]
+} -result {1 1 1 1 1}
+
+# A failed case must fail the make target, which tcltest alone does not do
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
