@@ -147,11 +147,12 @@ proc large_signal {p} {
     set gate [expr {[lindex [dict get $p taps] 32] - [dict get $p vcm]}]
     set sweeps [join [list \
         [sweep_lines ota vd -0.25 0.25 {v(out_ota) - v(vcm)} {i(vz)}] \
-        [sweep_lines buffer vzb {$zlow} {$zhigh} {v(z_buffer) - $z0} {v(wn_buffer)}] \
+        [sweep_lines pushing vzb {$zlow} {$zhigh} {v(z_buffer) - $z0} {i(vwb)}] \
+        [sweep_lines following vwb {$wnlow} {$wnhigh} {$wn0 - v(wn_buffer)} {i(vwb)}] \
         [sweep_lines vcr vds -0.15 0.15 {v(drain) - v(source)} {-i(vds)}]] \n]
     set figures [run model_blocks [template model_blocks.sp [list @HEADER@ $env(SIGNOFF_HEADER) @ROOT@ $root \
         @GATE@ $gate @SWEEPS@ $sweeps]]]
-    foreach name {ota buffer vcr} {
+    foreach name {ota pushing following vcr} {
         set x_list {}
         set y_list {}
         foreach point [dict get $figures $name] {
@@ -163,8 +164,11 @@ proc large_signal {p} {
     lassign [model::compression {*}$sweep(ota)] slope k2 k3
     dict set p ota_k2 $k2
     dict set p ota_k3 $k3
-    lassign [model::square_law {*}$sweep(buffer)] slope overdrive
+    # M6 loses current as z rises and M5 as wn falls, so both sweeps run toward turning off
+    lassign [model::square_law {*}$sweep(pushing)] slope overdrive
     dict set p buffer_overdrive $overdrive
+    lassign [model::square_law {*}$sweep(following)] slope overdrive
+    dict set p follower_overdrive $overdrive
     lassign [model::expansion {*}$sweep(vcr)] slope k1 k3
     dict set p vcr_k1 $k1
     dict set p vcr_k3 $k3
@@ -267,7 +271,7 @@ proc model_card {p} {
                         buffer_g_low buffer_g_low buffer_g_high buffer_g_high buffer_gate_tau buffer_gate_tau
                         vcr_slope vcr_slope vcr_vt vcr_vt vcr_knee vcr_knee vcr_theta vcr_theta
                         dac_bottom dac_bottom ota_k2 ota_k2 ota_k3 ota_k3 buffer_overdrive buffer_overdrive
-                        vcr_k1 vcr_k1 vcr_k3 vcr_k3} {
+                        follower_overdrive follower_overdrive vcr_k1 vcr_k1 vcr_k3 vcr_k3} {
         set value [dict get $p $key]
         set signed {vcr_vt dac_bottom ota_k2 ota_k3 vcr_k1 vcr_k3}
         if {![model::finite $value] || ($name ni $signed && $value < 0)} {
@@ -360,6 +364,7 @@ puts [format "r_mos_kohm_code32 = %.4f" $r_mos]
 puts [format "dac_bottom_mv = %.1f" [expr {1e3*[dict get $p dac_bottom]}]]
 puts [format "ota_k3_per_v2 = %.3f" [dict get $p ota_k3]]
 puts [format "buffer_overdrive_v = %.3f" [dict get $p buffer_overdrive]]
+puts [format "follower_overdrive_v = %.3f" [dict get $p follower_overdrive]]
 puts [format "vcr_k1_per_v = %.3f" [dict get $p vcr_k1]]
 puts [format "dac_tap_error_mv = %.2f" [expr {1e3*$tap_error}]]
 foreach code $codes model $f0_model transistor $f0_transistor {

@@ -26,13 +26,13 @@ xvcr_ota wn_ota vc out_ota vcm sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.
 vz z_ota 0 0.9
 vd out_ota vcm 0
 
-* BUFFER WITH Z DRIVEN
-* out held at vcm, so the vcr loads wn as in the filter
+* BUFFER WITH Z AND WN HELD
+* The current in vwb is M6's less M5's, so sweeping z gives M6's law and sweeping wn gives M5's.
 bibias_buffer vdd ibias_buffer i=20u*(temper+273.15)/300.15
 xbias_buffer ibias_buffer vcm vb5_buffer vdd 0 bias
 xv_buffer vcm vcm z_buffer wn_buffer ibias_buffer vb5_buffer vdd 0 vdiba
-xvcr_buffer wn_buffer vc vcm vcm sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 vzb z_buffer 0 0.9
+vwb wn_buffer 0 0.9
 
 * VCR ABOUT A FIXED CHANNEL MEAN
 * drain and source move apart about vcm with the gate fixed above it, which the bootstrap aims at
@@ -50,10 +50,16 @@ echo "block_z_v = $&z0"
 echo "block_wn_v = $&wn0"
 let zlow = z0 - 0.25
 let zhigh = z0 + 0.25
+let wnlow = wn0 - 0.25
+let wnhigh = wn0 + 0.25
 set zlow = "$&zlow"
 set zhigh = "$&zhigh"
+set wn0 = "$&wn0"
+set wnlow = "$&wnlow"
+set wnhigh = "$&wnhigh"
 alter vz dc = $z0
 alter vzb dc = $z0
+alter vwb dc = $wn0
 @SWEEPS@
 .endc
 .end

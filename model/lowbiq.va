@@ -27,12 +27,14 @@ parameter real buffer_gate_tau = 10e-9 from (0:inf); // M5's gate follows wn abo
 
 // LARGE SIGNAL
 // The OTA as x + k2 x^2 + k3 x^3 of its input within the characterised range and straight beyond it.
-// M6 loses current by the square law and is off above buffer_overdrive. The vcr's current about a
-// fixed channel mean is g v (1 + k1 |v| + k3 v^2).
+// M6 loses current by the square law as z rises and is off buffer_overdrive above rest, and M5 as wn
+// falls, off follower_overdrive below rest. The vcr's current about a fixed channel mean is
+// g v (1 + k1 |v| + k3 v^2).
 parameter real ota_k2 = 0.0;
 parameter real ota_k3 = 0.0;
 parameter real ota_range = 0.25 from (0:inf);
 parameter real buffer_overdrive = 1.0e3 from (0:inf);
+parameter real follower_overdrive = 1.0e3 from (0:inf);
 parameter real vcr_k1 = 0.0;
 parameter real vcr_k3 = 0.0;
 
@@ -54,7 +56,7 @@ parameter real string_shift = 0.006;
 parameter real dac_bottom = 0.49;                 // vbot above vcm at this corner
 
 real code, threshold, ratio, g_code, veff, fraction, vbot, vgs, overdrive, g_channel;
-real across, difference, limit, shape, follow, buffer_shape;
+real across, difference, limit, shape, follow, buffer_shape, wn_level, follower_excess;
 
 // EKV's interpolation of the channel conductance at zero drain-source voltage, weak to strong inversion
 analog function real overdrive_of;
@@ -136,7 +138,12 @@ analog begin
         buffer_shape = follow - follow*follow/(2.0*buffer_overdrive);
     else
         buffer_shape = 0.5*buffer_overdrive;
-    I(wn, vss) <+ buffer_gm*buffer_shape;
+    wn_level = V(wn, vcm);
+    if (wn_level > -follower_overdrive)
+        follower_excess = wn_level*wn_level/(2.0*follower_overdrive);
+    else
+        follower_excess = -0.5*follower_overdrive - wn_level;
+    I(wn, vss) <+ buffer_gm*buffer_shape + buffer_g_low*follower_excess;
     I(wn, vss) <+ buffer_g_high*V(wn, vcm) + (buffer_g_low - buffer_g_high)*V(gate_lag, vss);
     I(wn, vss) <+ c_wn*ddt(V(wn, vss));
 
