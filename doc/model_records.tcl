@@ -130,9 +130,10 @@ proc records::page {folder} {
     puts ""
     puts "Low-pass THD at 5 MHz in dBc, harmonics 2 to 9, at the code whose f0 the model puts nearest"
     puts "20 MHz. The amplitude is the peak of the sine on vin2. The model's large-signal terms are the"
-    puts "OTA's square and cube terms and the buffer's square law, both fitted to DC sweeps of the schematic"
-    puts "VDIBA, and the vcr's expansion about a fixed channel mean. They leave out the bootstrap's own"
-    puts "error and the buffer's dynamic behaviour."
+    puts "OTA's square and cube terms and the square laws of the buffer's M6 and M5, fitted to DC sweeps of"
+    puts "the schematic VDIBA, and the vcr's odd expansion about a fixed channel mean. The model's gate"
+    puts "bootstrap is perfect, so it has no even harmonic from the vcr, and these figures read lower"
+    puts "distortion than the transistor filter where that harmonic dominates (note on the Verilog-A model)."
     puts ""
     set rows {}
     set row [list Code]
