@@ -23,6 +23,7 @@ The equations follow the circuit node by node.
 - vcr: a conductance between `wn` and `out`, set by `vc - vcm`, with the bootstrap capacitors' bridge `c_bridge` across it. The law is EKV's interpolation at zero drain-source voltage, g = slope u / (1 + theta u) with u = knee ln(1 + e^x) / (1 + e^-x) and x = (vgs - vt) / knee.
 - `out`: C1 to vin1, the OTA's input capacitance `c_in` to vin2, and `c_out` to ground. The bench's 0.2 pF load is not part of the model.
 - DAC: the taps are the equations of the geometric string that `cells/tune_dac.tcl` sized, geometric in the conductance of its own tt law between the bottom replica's overdrive and vdd's. Tap k sits at vbot + (vdd - vbot) times its fraction of that overdrive span, and vbot is `dac_bottom` above vcm.
+- Large signal: the OTA's current is gm (x + `ota_k2` x^2 + `ota_k3` x^3) within 0.25 V of its input and straight beyond. M6 loses current by the square law as `z` rises and is off `buffer_overdrive` above rest, and M5 likewise as `wn` falls, off `follower_overdrive` below rest. The vcr's current about a fixed channel mean is g v (1 + `vcr_k1` |v| + `vcr_k3` v^2). The small-signal f0 does not depend on any of them.
 
 OpenVAF takes no array parameters, so the taps are equations and not a table. The model is continuous-time, and the calibration logic stays in the controller.
 
@@ -38,12 +39,15 @@ OpenVAF takes no array parameters, so the taps are equations and not a table. Th
 | `buffer_gm`, the output admittance | the same runs, from the equation of `wn`, then a one-pole fit of the admittance over the three frequencies |
 | vcr law | a 1 kHz current into `out` while the gate source steps from 20 mV below vbot to vdd. The loop holds `out`, so the current crosses the vcr alone, with its body on vcm and its channel at vcm |
 | `dac_bottom`, taps | the DAC's operating point |
+| `ota_k2`, `ota_k3` | the schematic VDIBA with `z` held at its operating point, `out` swept 0.25 V either side of vin2 |
+| `buffer_overdrive`, `follower_overdrive` | the same cell with `z` and `wn` held, each swept in turn. The current in the source on `wn` is M6's less M5's |
+| `vcr_k1`, `vcr_k3` | a copy of the vcr at code 32's gate voltage, drain and source moved 0.15 V apart either side of vcm |
 
-The gm measured here includes the extraction. The VDIBA's large-signal compression is not in the model.
+The large-signal sweeps use the schematic cells, because the extraction adds only capacitance and they are DC. The vcr's copy is 16 um wide whatever the core holds, and only its shape is used.
 
 ## Results
 
-`signoff sim signoff/lowbiq.toml model --corner C --out build/model_runs/C` at each corner. Each run took 28 to 37 s of wall time with two runs at a time. The f0 error is the worst over codes 0, 16, 32, 48 and 63.
+From the model bench's runs in `make model-records` (`signoff sim signoff/lowbiq.toml model --corner C`). One run at tt took 40 s of wall time on an idle machine. The f0 error is the worst over codes 0, 16, 32, 48 and 63.
 
 | Corner | f0 error | gm | Cz | R_MOS at code 32 | buffer output resistance | f0 at code 32, model | f0 at code 32, transistors |
 |---|---|---|---|---|---|---|---|
@@ -56,7 +60,25 @@ The gm measured here includes the extraction. The VDIBA's large-signal compressi
 
 The model's taps are within 0.8 mV of the DAC's at every code and corner (`dac_tap_error_mv`). The vcr law fits its sweep within 0.9% (`vcr_fit_worst_pct`, worst at ff_cold), and that is most of the f0 error at the cold corners.
 
+The large-signal figures vary over corners. `ota_k3` runs from -1.7/V^2 at ss_hot to 5.2/V^2 at ff_cold, the two overdrives of the buffer agree within 1% at each corner (0.155 V at ss_cold to 0.288 V at ff_hot), and `vcr_k1` runs from 0.38/V at ff_cold to 1.17/V at ss_hot.
+
 The buffer's output resistance is about 400 Ohm, twice the plan's 200 Ohm, so it is a third of the loop resistance at code 32 and more at code 63. Its gain at low frequency is 0.92, and it rises to about 1.0 at 20 MHz as M5's gate follows `wn`. A model with the plan's ideal buffer would not come near 1%.
+
+## Planted fault
+
+The circuit fault `vcr_narrow` draws and netlists the vcr 14 um wide, as the first landing had it. `signoff run signoff/lowbiq.toml --only faults` catches it with `span_high`, code 63 reading 23.47 MHz at ss_hot, and took 788 s, most of it in signoff's clean run of every row. On a patched copy, the model bench's R_MOS at code 32 moves with it, and the model still follows the transistors.
+
+| Corner | R_MOS at code 32, 16 um | R_MOS at code 32, 14 um | f0 error, 14 um | code 63, model and transistors, 14 um |
+|---|---|---|---|---|
+| tt | 1.197 kOhm | 1.371 kOhm (+14.5%) | 0.19% | 29.13 and 29.18 MHz |
+| ss_hot | 1.872 kOhm | 2.147 kOhm (+14.7%) | 0.18% | 23.43 and 23.47 MHz |
+
+## Records
+
+`make model-records` runs the model bench and the comparator's bench at each corner, then f0 against every code, the low-pass THD at 5 MHz from 10 to 200 mV, and the calibration from the four tone phases on the model, and writes the page Model records. The last run took 5 min 50 s, two corners at a time, and every step finished.
+
+- The calibration found the same code from all four phases at every corner, with `cal_err` low and 1.920 us from reset release. The model's f0 at that code is 19.93 to 21.84 MHz. It reads high at the slow corners and `ss_low_rc_cold`, because the controller adds two codes for the comparator's aperture and for the charge that `vc` carries during the trials, and the model's `vc` carries none.
+- The model's THD at 50 mV is -41.0 to -51.0 dBc. `whole` reads -37.9 dBc at ff_cold on the transistors, where the model gives -46.0 dBc, so the model's distortion is too low. Its gate bootstrap is perfect, so the vcr contributes no even harmonic, which is what the bootstrap only reduces in the circuit. We have not characterised that residue for the model.
 
 ## Loading the model
 
