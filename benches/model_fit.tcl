@@ -117,27 +117,27 @@ proc model::triode {law vgs} {
 # For a given vt and knee, g (1 + theta u) = slope u is linear in slope and theta. Both come from
 # least squares on the relative error, and vt and knee from a search that narrows around the best.
 proc model::fit_linear {vgs_list g_list vt knee} {
-    set suu 0.0
-    set sug 0.0
-    set sgg 0.0
-    set su 0.0
-    set sg 0.0
+    # each point gives slope (u / g) - theta u = 1, solved by the normal equations
+    set aa 0.0
+    set ab 0.0
+    set bb 0.0
+    set a1 0.0
+    set b1 0.0
     foreach vgs $vgs_list g $g_list {
-        set u [expr {[overdrive $vt $knee $vgs]/$g}]
-        set w [expr {[overdrive $vt $knee $vgs]}]
-        # rows of the relative system: slope (u/g) - theta (u) = 1
-        set suu [expr {$suu + $u*$u}]
-        set sug [expr {$sug + $u*$w}]
-        set sgg [expr {$sgg + $w*$w}]
-        set su [expr {$su + $u}]
-        set sg [expr {$sg + $w}]
+        set b [overdrive $vt $knee $vgs]
+        set a [expr {$b/$g}]
+        set aa [expr {$aa + $a*$a}]
+        set ab [expr {$ab + $a*$b}]
+        set bb [expr {$bb + $b*$b}]
+        set a1 [expr {$a1 + $a}]
+        set b1 [expr {$b1 + $b}]
     }
-    set determinant [expr {$suu*$sgg - $sug*$sug}]
+    set determinant [expr {$aa*$bb - $ab*$ab}]
     if {$determinant == 0} {
         error "the conductance points do not fix the law"
     }
-    set slope [expr {($su*$sgg - $sg*$sug)/$determinant}]
-    set theta [expr {-($suu*$sg - $sug*$su)/$determinant}]
+    set slope [expr {($a1*$bb - $b1*$ab)/$determinant}]
+    set theta [expr {-($aa*$b1 - $ab*$a1)/$determinant}]
     return [dict create slope $slope theta $theta vt $vt knee $knee]
 }
 

@@ -77,7 +77,7 @@ The circuit fault `vcr_narrow` draws and netlists the vcr 14 um wide, as the fir
 
 `make model-records` runs the model bench and the comparator's bench at each corner, then f0 against every code, the low-pass THD at 5 MHz from 10 to 200 mV, and the calibration from the four tone phases on the model, and writes the page Model records. The last run took 5 min 50 s, two corners at a time, and every step finished.
 
-- The calibration found the same code from all four phases at every corner, with `cal_err` low and 1.920 us from reset release. The model's f0 at that code is 19.93 to 21.84 MHz. It reads high at the slow corners and `ss_low_rc_cold`, because the controller adds two codes for the comparator's aperture and for the charge that `vc` carries during the trials, and the model's `vc` carries none.
+- The calibration found the same code from all four phases at every corner, with `cal_err` low and 1.920 us from reset release. The model's f0 at that code is 19.93 to 21.84 MHz. It reads high at the slow corners and `ss_low_rc_cold`. The controller adds two codes for the comparator's aperture and for the charge that `vc` carries during the trials, and the model's `vc` carries no charge, so we expect it to land high, but we have not separated the causes.
 - The model's THD at 50 mV is -41.0 to -51.0 dBc. `whole` reads -37.9 dBc at ff_cold on the transistors, where the model gives -46.0 dBc, so the model's distortion is too low. Its gate bootstrap is perfect, so the vcr contributes no even harmonic, which is what the bootstrap only reduces in the circuit. We have not characterised that residue for the model.
 
 ## Loading the model
