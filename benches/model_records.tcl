@@ -1,15 +1,6 @@
 set ::model_procedures_only 1
 source [file join [file dirname [info script]] model.tcl]
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh benches/model_records.tcl CORNER RUN_FOLDER RESULTS"
-    exit 2
-}
-lassign $argv corner run_folder results
-set folder [file normalize [file join $run_folder records]]
-file mkdir $folder
-set results_channel [open $results w]
-
 # Every record is written, a failure with its reason in place of the figures.
 proc record {name script} {
     global results_channel
@@ -46,6 +37,19 @@ proc supply_of {header} {
     }
     return $vdd
 }
+
+# Sourced by the tests, the script stops at its procedures.
+if {[info exists ::records_procedures_only]} {
+    return
+}
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh benches/model_records.tcl CORNER RUN_FOLDER RESULTS"
+    exit 2
+}
+lassign $argv corner run_folder results
+set folder [file normalize [file join $run_folder records]]
+file mkdir $folder
+set results_channel [open $results w]
 
 # CHARACTERISATION AND COMPARATOR RUNS
 set characterised [file normalize [file join $run_folder model spec model $corner]]

@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 set ::records_procedures_only 1
 source [file join [file dirname [info script]] .. .. doc model_records.tcl]
+source [file join [file dirname [info script]] .. .. benches model_records.tcl]
 
 proc corner_folder {corner text} {
     set folder [makeDirectory records_[clock clicks]]
@@ -36,6 +37,27 @@ test load-missing {a corner without results failed as a whole} -body {
 test value-absent {a figure that is missing shows as failed, never as a number} -body {
     records::value [dict create sweep.f0_code1_mhz 11.34] sweep.f0_code2_mhz %.2f
 } -result failed
+
+# FIGURES FROM OTHER BENCHES' LOGS
+test figure-of-log {a figure echoed once among a meas table is read} -body {
+    figure_of [makeFile "q_end               =  1.8e+00\naperture_ps = 264.23\n" comparator_a.log] aperture_ps
+} -result 264.23
+
+test figure-of-twice {a figure echoed twice is not read as one} -body {
+    figure_of [makeFile "offset_mv = 0.2\noffset_mv = 0.3\n" comparator_b.log] offset_mv
+} -returnCodes error -match glob -result {*does not print offset_mv once as a number}
+
+test figure-of-absent {a search that gave up prints no figure, which fails} -body {
+    figure_of [makeFile "offset beyond the search range of 10 mV\n" comparator_c.log] offset_mv
+} -returnCodes error -match glob -result {*does not print offset_mv once*}
+
+test supply-of-header {the corner's supply comes from its header} -body {
+    supply_of [makeFile "* ss_hot\n.temp 85\n.param vdd=1.71\n" header_a.spice]
+} -result 1.71
+
+test supply-of-missing {a header without vdd fails} -body {
+    supply_of [makeFile "* tt\n.temp 27\n" header_b.spice]
+} -returnCodes error -match glob -result {*gives no vdd}
 
 # PAGE
 test page-counts-failures {the page lists each failure, and its script then exits with an error} -body {
