@@ -262,6 +262,26 @@ proc parameters {figures} {
     return $p
 }
 
+# STRING DESIGN POINT
+# The taps' equations take the constants that the DAC's generator sized the string with, so that a
+# change there reaches the model.
+proc string_design {} {
+    global root
+    set path [file join $root cells tune_dac.tcl]
+    set file [open $path r]
+    set text [read $file]
+    close $file
+    set design [dict create]
+    foreach {parameter variable} {string_bottom vbot_veff string_top top_veff string_g0 code0_g
+                                  string_slope slope string_knee knee string_shift shift} {
+        if {![regexp -line "^set $variable +(\\S+)" $text -> value] || ![model::finite $value]} {
+            error "$path sets no $variable"
+        }
+        dict set design $parameter $value
+    }
+    return $design
+}
+
 # MODEL CARD
 # Names as in model/lowbiq.va. Checks that the fit left every value in its legal range.
 proc model_card {p} {
@@ -271,9 +291,11 @@ proc model_card {p} {
                         buffer_g_low buffer_g_low buffer_g_high buffer_g_high buffer_gate_tau buffer_gate_tau
                         vcr_slope vcr_slope vcr_vt vcr_vt vcr_knee vcr_knee vcr_theta vcr_theta
                         dac_bottom dac_bottom ota_k2 ota_k2 ota_k3 ota_k3 buffer_overdrive buffer_overdrive
-                        follower_overdrive follower_overdrive vcr_k1 vcr_k1 vcr_k3 vcr_k3} {
+                        follower_overdrive follower_overdrive vcr_k1 vcr_k1 vcr_k3 vcr_k3
+                        string_bottom string_bottom string_top string_top string_g0 string_g0
+                        string_slope string_slope string_knee string_knee string_shift string_shift} {
         set value [dict get $p $key]
-        set signed {vcr_vt dac_bottom ota_k2 ota_k3 vcr_k1 vcr_k3}
+        set signed {vcr_vt dac_bottom ota_k2 ota_k3 vcr_k1 vcr_k3 string_bottom string_shift}
         if {![model::finite $value] || ($name ni $signed && $value < 0)} {
             error "model parameter $name came out as $value"
         }
@@ -308,7 +330,7 @@ if {[catch {
     if {![file exists $osdi]} {
         error "$osdi is missing, make model builds it"
     }
-    set p [large_signal [parameters [characterise]]]
+    set p [dict merge [large_signal [parameters [characterise]]] [string_design]]
     set card [open [file join $folder lowbiq_model.card] w]
     puts $card ".model lowbiq_model lowbiq\n[model_card $p]"
     close $card

@@ -45,8 +45,8 @@ parameter real vcr_knee = 0.04 from (0:inf);
 parameter real vcr_theta = 0.0 from [0:inf);
 
 // TUNE DAC
-// The string's design point, as the generator of the DAC netlist wrote it: taps are geometric in the
-// conductance of the vcr's law at tt, between the bottom replica's and vdd's overdrive.
+// The string's design point, which the bench takes from the generator of the DAC netlist. Taps are
+// geometric in the conductance of the vcr's law at tt, between the bottom replica's and vdd's overdrive.
 parameter real string_bottom = -0.0404;
 parameter real string_top = 0.3686;
 parameter real string_g0 = 155e-6 from (0:inf);

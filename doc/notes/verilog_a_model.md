@@ -22,7 +22,7 @@ The equations follow the circuit node by node.
 - Inverting buffer: M6 sinks `buffer_gm` times `z` (one pole `buffer_tau`) from `wn`. M5 loads `wn` with `buffer_g_low` at low frequency, falling to `buffer_g_high` above `1/buffer_gate_tau` as its gate follows `wn` through its gate-source capacitance, and `c_wn` loads it too. The buffer's gain is `buffer_gm/buffer_g_low` and its output resistance `1/buffer_g_low`.
 - vcr: a conductance between `wn` and `out`, set by `vc - vcm`, with the bootstrap capacitors' bridge `c_bridge` across it. The law is EKV's interpolation at zero drain-source voltage, g = slope u / (1 + theta u) with u = knee ln(1 + e^x) / (1 + e^-x) and x = (vgs - vt) / knee.
 - `out`: C1 to vin1, the OTA's input capacitance `c_in` to vin2, and `c_out` to ground. The bench's 0.2 pF load is not part of the model.
-- DAC: the taps are the equations of the geometric string that `cells/tune_dac.tcl` sized, geometric in the conductance of its own tt law between the bottom replica's overdrive and vdd's. Tap k sits at vbot + (vdd - vbot) times its fraction of that overdrive span, and vbot is `dac_bottom` above vcm.
+- DAC: the taps are the equations of the geometric string that `cells/tune_dac.tcl` sized, geometric in the conductance of its own tt law between the bottom replica's overdrive and vdd's. Tap k sits at vbot + (vdd - vbot) times its fraction of that overdrive span, and vbot is `dac_bottom` above vcm. The bench reads the string's constants from the generator, so a new string reaches the model.
 - Large signal: the OTA's current is gm (x + `ota_k2` x^2 + `ota_k3` x^3) within 0.25 V of its input and straight beyond. M6 loses current by the square law as `z` rises and is off `buffer_overdrive` above rest, and M5 likewise as `wn` falls, off `follower_overdrive` below rest. The vcr's current about a fixed channel mean is g v (1 + `vcr_k1` |v| + `vcr_k3` v^2). The small-signal f0 does not depend on any of them.
 
 OpenVAF takes no array parameters, so the taps are equations and not a table. The model is continuous-time, and the calibration logic stays in the controller.
