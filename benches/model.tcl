@@ -123,7 +123,7 @@ proc characterise {} {
             "let c2 = imag(-i(vc2))/(2*pi*frequency)" "echo \"c1_at_$f = \$&c1 0\"" \
             "echo \"c2_at_$f = \$&c2 0\"" "destroy \$curplot"
         lappend excitations "foreach source vin2 vin3 iout" "  alter \$source ac = 1" "  ac lin 1 $f $f" \
-            "  foreach node out vin1 vin2 vin3 xcore.z xcore.wn" "    let re = real(v(\$node))" \
+            "  foreach node out vin1 vin2 vin3 xcore.z xcore.wn xcore.vc" "    let re = real(v(\$node))" \
             "    let im = imag(v(\$node))" "    echo \"{\$source}_at_${f}_{\$node} = \$&re \$&im\"" "  end" \
             "  alter \$source ac = 0" "  destroy \$curplot" "end"
     }
@@ -149,10 +149,11 @@ proc large_signal {p} {
         [sweep_lines ota vd -0.25 0.25 {v(out_ota) - v(vcm)} {i(vz)}] \
         [sweep_lines pushing vzb {$zlow} {$zhigh} {v(z_buffer) - $z0} {i(vwb)}] \
         [sweep_lines following vwb {$wnlow} {$wnhigh} {$wn0 - v(wn_buffer)} {i(vwb)}] \
-        [sweep_lines vcr vds -0.15 0.15 {v(drain) - v(source)} {-i(vds)}]] \n]
+        [sweep_lines vcr vds -0.15 0.15 {v(drain) - v(source)} {-i(vds)}] \
+        [sweep_lines body vmean -0.1 0.1 {v(mean) - v(vcm)} {-i(vdrain_mean)/10m}]] \n]
     set figures [run model_blocks [template model_blocks.sp [list @HEADER@ $env(SIGNOFF_HEADER) @ROOT@ $root \
         @GATE@ $gate @SWEEPS@ $sweeps]]]
-    foreach name {ota pushing following vcr} {
+    foreach name {ota pushing following vcr body} {
         set x_list {}
         set y_list {}
         foreach point [dict get $figures $name] {
@@ -172,6 +173,17 @@ proc large_signal {p} {
     lassign [model::expansion {*}$sweep(vcr)] slope k1 k3
     dict set p vcr_k1 $k1
     dict set p vcr_k3 $k3
+
+    # The conductance moves with the channel's mean through the body effect, and through the gate's
+    # shortfall in following it, since the bootstrap carries a fraction of the mean to the gate.
+    lassign [model::compression {*}$sweep(body)] slope k2 k3
+    set g0 [lindex [lindex $sweep(body) 1] [expr {[llength [lindex $sweep(body) 1]]/2}]]
+    set law [dict create slope [dict get $p vcr_slope] vt [dict get $p vcr_vt] knee [dict get $p vcr_knee] \
+        theta [dict get $p vcr_theta]]
+    set drive [expr {([model::triode $law [expr {$gate + 1e-3}]] - [model::triode $law [expr {$gate - 1e-3}]]) \
+        /2e-3/[model::triode $law $gate]}]
+    dict set p vcr_mean [expr {$slope/$g0 + $drive*([dict get $p bootstrap] - 1.0)}]
+    dict set p vcr_body [expr {$slope/$g0}]
     return $p
 }
 
@@ -194,7 +206,7 @@ proc parameters {figures} {
     set gm_values {}
     set buffer_values {}
     set admittances {}
-    foreach key {c_z g_z c_out c_in c_bridge g_ac} {
+    foreach key {c_z g_z c_out c_in c_bridge g_ac bootstrap} {
         set sums($key) 0.0
     }
     foreach f $frequencies {
@@ -221,8 +233,12 @@ proc parameters {figures} {
         set sums(c_in) [expr {$sums(c_in) + [lindex $yin 1]/$w}]
         set sums(c_bridge) [expr {$sums(c_bridge) + [lindex $yv 1]/$w}]
         set sums(g_ac) [expr {$sums(g_ac) + [lindex $yv 0]}]
+        # the part of the channel's mean that reaches the gate, driven on vin2 as the low-pass is
+        set e [dict get $by_source vin2]
+        set mean [model::mul {0.5 0} [model::add [dict get $e out] [dict get $e wn]]]
+        set sums(bootstrap) [expr {$sums(bootstrap) + [lindex [model::div [model::figure $figures vin2_at_${f}_xcore.vc 2] $mean] 0]}]
     }
-    foreach key {c_z g_z c_out c_in c_bridge g_ac} {
+    foreach key {c_z g_z c_out c_in c_bridge g_ac bootstrap} {
         dict set p $key [expr {$sums($key)/[llength $frequencies]}]
     }
     lassign [model::pole $frequencies $gm_values] gm gm_tau
@@ -291,11 +307,11 @@ proc model_card {p} {
                         buffer_g_low buffer_g_low buffer_g_high buffer_g_high buffer_gate_tau buffer_gate_tau
                         vcr_slope vcr_slope vcr_vt vcr_vt vcr_knee vcr_knee vcr_theta vcr_theta
                         dac_bottom dac_bottom ota_k2 ota_k2 ota_k3 ota_k3 buffer_overdrive buffer_overdrive
-                        follower_overdrive follower_overdrive vcr_k1 vcr_k1 vcr_k3 vcr_k3
+                        follower_overdrive follower_overdrive vcr_k1 vcr_k1 vcr_k3 vcr_k3 vcr_mean vcr_mean
                         string_bottom string_bottom string_top string_top string_g0 string_g0
                         string_slope string_slope string_knee string_knee string_shift string_shift} {
         set value [dict get $p $key]
-        set signed {vcr_vt dac_bottom ota_k2 ota_k3 vcr_k1 vcr_k3 string_bottom string_shift}
+        set signed {vcr_vt dac_bottom ota_k2 ota_k3 vcr_k1 vcr_k3 vcr_mean string_bottom string_shift}
         if {![model::finite $value] || ($name ni $signed && $value < 0)} {
             error "model parameter $name came out as $value"
         }
@@ -388,6 +404,9 @@ puts [format "ota_k3_per_v2 = %.3f" [dict get $p ota_k3]]
 puts [format "buffer_overdrive_v = %.3f" [dict get $p buffer_overdrive]]
 puts [format "follower_overdrive_v = %.3f" [dict get $p follower_overdrive]]
 puts [format "vcr_k1_per_v = %.3f" [dict get $p vcr_k1]]
+puts [format "bootstrap_fraction = %.4f" [dict get $p bootstrap]]
+puts [format "vcr_body_per_v = %.3f" [dict get $p vcr_body]]
+puts [format "vcr_mean_per_v = %.3f" [dict get $p vcr_mean]]
 puts [format "dac_tap_error_mv = %.2f" [expr {1e3*$tap_error}]]
 foreach code $codes model $f0_model transistor $f0_transistor {
     puts [format "f0_model_mhz_code%d = %.4f" $code $model]

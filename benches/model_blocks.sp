@@ -40,6 +40,14 @@ vds drain vcm 0
 ehalf source vcm drain vcm -1
 xvcr_alone drain vc source vcm sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
+* VCR WITH ITS CHANNEL MOVED ABOUT VCM
+* 10 mV across the channel, and the gate at a fixed drive above the channel's mean, with the body on vcm
+vmean mean vcm 0
+vdrain_mean drain_mean mean 5m
+vsource_mean mean source_mean 5m
+vgate_mean gate_mean mean @GATE@
+xvcr_mean drain_mean gate_mean source_mean vcm sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
 .control
 set num_threads=1
 op

@@ -29,7 +29,8 @@ parameter real buffer_gate_tau = 10e-9 from (0:inf); // M5's gate follows wn abo
 // The OTA as x + k2 x^2 + k3 x^3 of its input within the characterised range and straight beyond it.
 // M6 loses current by the square law as z rises and is off buffer_overdrive above rest, and M5 as wn
 // falls, off follower_overdrive below rest. The vcr's current about a fixed channel mean is
-// g v (1 + k1 |v| + k3 v^2).
+// g v (1 + k1 |v| + k3 v^2), and g moves by vcr_mean per volt of the channel's mean above vcm, through
+// the body effect and the part of the mean that the bootstrap does not carry to the gate.
 parameter real ota_k2 = 0.0;
 parameter real ota_k3 = 0.0;
 parameter real ota_range = 0.25 from (0:inf);
@@ -37,6 +38,7 @@ parameter real buffer_overdrive = 1.0e3 from (0:inf);
 parameter real follower_overdrive = 1.0e3 from (0:inf);
 parameter real vcr_k1 = 0.0;
 parameter real vcr_k3 = 0.0;
+parameter real vcr_mean = 0.0;
 
 // TRIODE RESISTOR
 parameter real vcr_slope = 8.0e-3 from (0:inf);
@@ -56,7 +58,7 @@ parameter real string_shift = 0.006;
 parameter real dac_bottom = 0.49;                 // vbot above vcm at this corner
 
 real code, threshold, ratio, g_code, veff, fraction, vbot, vgs, overdrive, g_channel;
-real across, difference, limit, shape, follow, buffer_shape, wn_level, follower_excess;
+real across, channel_mean, difference, limit, shape, follow, buffer_shape, wn_level, follower_excess;
 
 // EKV's interpolation of the channel conductance at zero drain-source voltage, weak to strong inversion
 analog function real overdrive_of;
@@ -109,7 +111,8 @@ analog begin
     overdrive = overdrive_of(vgs - vcr_vt, vcr_knee);
     g_channel = vcr_slope*overdrive/(1.0 + vcr_theta*overdrive);
     across = V(wn, out);
-    I(wn, out) <+ g_channel*across*(1.0 + vcr_k1*abs(across) + vcr_k3*across*across);
+    channel_mean = 0.5*(V(wn, vcm) + V(out, vcm));
+    I(wn, out) <+ g_channel*(1.0 + vcr_mean*channel_mean)*across*(1.0 + vcr_k1*abs(across) + vcr_k3*across*across);
     I(wn, out) <+ c_bridge*ddt(V(wn, out));
 
     // OTA
