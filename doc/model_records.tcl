@@ -131,9 +131,10 @@ proc records::page {folder} {
     puts "Low-pass THD at 5 MHz in dBc, harmonics 2 to 9, at the code whose f0 the model puts nearest"
     puts "20 MHz. The amplitude is the peak of the sine on vin2. The model's large-signal terms are the"
     puts "OTA's square and cube terms and the square laws of the buffer's M6 and M5, fitted to DC sweeps of"
-    puts "the schematic VDIBA, and the vcr's odd expansion about a fixed channel mean. The model's gate"
-    puts "bootstrap is perfect, so it has no even harmonic from the vcr, and these figures read lower"
-    puts "distortion than the transistor filter where that harmonic dominates (note on the Verilog-A model)."
+    puts "the schematic VDIBA, the vcr's odd expansion about a fixed channel mean, and its conductance's"
+    puts "dependence on that mean through the body effect and the gate bootstrap's shortfall. The note on"
+    puts "the Verilog-A model compares them with the transistor filter, which reads more distortion, so"
+    puts "they show the trend with amplitude, not the product's THD."
     puts ""
     set rows {}
     set row [list Code]

@@ -23,7 +23,7 @@ The equations follow the circuit node by node.
 - vcr: a conductance between `wn` and `out`, set by `vc - vcm`, with the bootstrap capacitors' bridge `c_bridge` across it. The law is EKV's interpolation at zero drain-source voltage, g = slope u / (1 + theta u) with u = knee ln(1 + e^x) / (1 + e^-x) and x = (vgs - vt) / knee.
 - `out`: C1 to vin1, the OTA's input capacitance `c_in` to vin2, and `c_out` to ground. The bench's 0.2 pF load is not part of the model.
 - DAC: the taps are the equations of the geometric string that `cells/tune_dac.tcl` sized, geometric in the conductance of its own tt law between the bottom replica's overdrive and vdd's. Tap k sits at vbot + (vdd - vbot) times its fraction of that overdrive span, and vbot is `dac_bottom` above vcm. The bench reads the string's constants from the generator, so a new string reaches the model.
-- Large signal: the OTA's current is gm (x + `ota_k2` x^2 + `ota_k3` x^3) within 0.25 V of its input and straight beyond. M6 loses current by the square law as `z` rises and is off `buffer_overdrive` above rest, and M5 likewise as `wn` falls, off `follower_overdrive` below rest. The vcr's current about a fixed channel mean is g v (1 + `vcr_k1` |v| + `vcr_k3` v^2). The small-signal f0 does not depend on any of them.
+- Large signal: the OTA's current is gm (x + `ota_k2` x^2 + `ota_k3` x^3) within 0.25 V of its input and straight beyond. M6 loses current by the square law as `z` rises and is off `buffer_overdrive` above rest, and M5 likewise as `wn` falls, off `follower_overdrive` below rest. The vcr's current about a fixed channel mean is g v (1 + `vcr_k1` |v| + `vcr_k3` v^2), and g moves by `vcr_mean` per volt of the channel's mean above vcm. The small-signal f0 does not depend on any of them.
 
 OpenVAF takes no array parameters, so the taps are equations and not a table. The model is continuous-time, and the calibration logic stays in the controller.
 
@@ -42,6 +42,7 @@ OpenVAF takes no array parameters, so the taps are equations and not a table. Th
 | `ota_k2`, `ota_k3` | the schematic VDIBA with `z` held at its operating point, `out` swept 0.25 V either side of vin2 |
 | `buffer_overdrive`, `follower_overdrive` | the same cell with `z` and `wn` held, each swept in turn. The current in the source on `wn` is M6's less M5's |
 | `vcr_k1`, `vcr_k3` | a copy of the vcr at code 32's gate voltage, drain and source moved 0.15 V apart either side of vcm |
+| `vcr_mean` | a second copy with 10 mV across it, its channel moved 0.1 V either side of vcm with the gate at a fixed drive above it (the body effect), plus the law's slope times the part of the channel's mean that does not reach `vc` in the core's vin2 runs (0.958 to 0.971 reaches it) |
 
 The large-signal sweeps use the schematic cells, because the extraction adds only capacitance and they are DC. The vcr's copy is 16 um wide whatever the core holds, and only its shape is used.
 
@@ -75,10 +76,21 @@ The circuit fault `vcr_narrow` draws and netlists the vcr 14 um wide, as the fir
 
 ## Records
 
-`make model-records` runs the model bench and the comparator's bench at each corner, then f0 against every code, the low-pass THD at 5 MHz from 10 to 200 mV, and the calibration from the four tone phases on the model, and writes the page Model records. The last run took 5 min 50 s, two corners at a time, and every step finished.
+`make model-records` runs the model bench and the comparator's bench at each corner, then f0 against every code, the low-pass THD at 5 MHz from 10 to 200 mV, and the calibration from the four tone phases on the model, and writes the page Model records. The last run took 5 min 51 s, two corners at a time, and every step finished.
 
-- The calibration found the same code from all four phases at every corner, with `cal_err` low and 1.920 us from reset release. The model's f0 at that code is 19.93 to 21.84 MHz. It reads high at the slow corners and `ss_low_rc_cold`. The controller adds two codes for the comparator's aperture and for the charge that `vc` carries during the trials, and the model's `vc` carries no charge, so we expect it to land high, but we have not separated the causes.
-- The model's THD at 50 mV is -41.0 to -51.0 dBc. `whole` reads -37.9 dBc at ff_cold on the transistors, where the model gives -46.0 dBc, so the model's distortion is too low. Its gate bootstrap is perfect, so the vcr contributes no even harmonic, which is what the bootstrap only reduces in the circuit. We have not characterised that residue for the model.
+- The calibration found the same code from all four phases at every corner, with `cal_err` low and 1.920 us from reset release. The model's f0 at that code is 20.09 to 21.84 MHz. The controller adds two codes for the comparator's aperture and for the charge that `vc` carries during the trials, and the model's `vc` carries no charge, so we expect it to land high, but we have not separated the causes.
+- The model reads less distortion than the transistors. The transistor figures below are `whole.thd_db` from the clean run of every row that `signoff run signoff/lowbiq.toml --only faults` made, at 50 mV and the calibrated code.
+
+| Corner | THD at 50 mV, model | THD at 50 mV, transistors |
+|---|---|---|
+| tt | -50.3 dBc | -44.6 dBc |
+| ss_cold | -45.7 dBc | -40.5 dBc |
+| ss_hot | -51.7 dBc | -47.2 dBc |
+| ff_cold | -48.4 dBc | -37.9 dBc |
+| ff_hot | -50.7 dBc | -42.9 dBc |
+| ss_low_rc_cold | -45.4 dBc | -40.9 dBc |
+
+The large-signal terms come from DC sweeps, and the buffer's output admittance and the bootstrap's phase at 5 MHz are linear in the model. We have not found which missing term accounts for the 4.5 to 10.5 dB, so the distortion record shows the trend with amplitude and not the product's THD.
 
 ## Loading the model
 
