@@ -76,7 +76,7 @@ The circuit fault `vcr_narrow` draws and netlists the vcr 14 um wide, as the fir
 
 ## Records
 
-`make model-records` runs the model bench and the comparator's bench at each corner, then f0 against every code, the low-pass THD at 5 MHz from 10 to 200 mV, and the calibration from the four tone phases on the model, and writes the page Model records. The last run took 5 min 51 s, two corners at a time, and every step finished.
+`make model-records` runs the model bench and the comparator's bench at each corner, then f0 against every code, the low-pass THD at 5 MHz from 10 to 200 mV, and the calibration from the four tone phases on the model, and writes the page Model records. The last run took 5 min 50 s, two corners at a time, and every step finished.
 
 - The calibration found the same code from all four phases at every corner, with `cal_err` low and 1.920 us from reset release. The model's f0 at that code is 20.09 to 21.84 MHz. The controller adds two codes for the comparator's aperture and for the charge that `vc` carries during the trials, and the model's `vc` carries no charge, so we expect it to land high, but we have not separated the causes.
 - The model reads less distortion than the transistors. The transistor figures below are `whole.thd_db` from the clean run of every row that `signoff run signoff/lowbiq.toml --only faults` made, at 50 mV and the calibrated code.
