@@ -11,12 +11,12 @@ whole: cosim
 	signoff sim signoff/lowbiq.toml whole --corner tt --samples 0
 
 # TESTS
-test: cosim layout measure-tests logic-cases logic-reset logic-synth signoff pending
+test: cosim layout model measure-tests logic-cases logic-reset logic-synth signoff pending
 
 measure-tests:
 	@for test in tests/measure/*.test; do tclsh $$test || exit 1; done
 
-signoff: cosim layout
+signoff: cosim layout model
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \

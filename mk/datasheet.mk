@@ -40,5 +40,5 @@ datasheet-at-code:
 # PLOTTING ENVIRONMENT
 $(DATASHEET_VENV)/installed:
 	python3 -m venv $(DATASHEET_VENV)
-	$(DATASHEET_VENV)/bin/pip install --quiet matplotlib
+	$(DATASHEET_VENV)/bin/pip install --quiet matplotlib==3.11.2
 	touch $@
