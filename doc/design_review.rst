@@ -64,12 +64,12 @@ Findings on the plan
      - The controller reads the comparator at the edge that fires it again.
      - serious
      - The comparator is read on the falling edge after each firing.
-     - ``make logic-cases``: late comparator and race cases. ``whole`` at ff_hot.
+     - The locked ``logic`` bench, in Icarus and Verilator (also ``make logic-cases``): late comparator and race cases. ``whole`` at ff_hot.
    * - R11
      - Counting the decision phase from reset release fails with a synchroniser, a mid-calibration reset or a missing sine.
      - fatal
      - Phase acquisition from the comparator, ``cal_err`` with code 100000 when no phase is found, and a reset restarts.
-     - ``make logic-cases``: release at each of the four phases, mid-calibration reset, synchroniser, missing sine.
+     - The locked ``logic`` bench, in Icarus and Verilator (also ``make logic-cases``): release at each of the four phases, mid-calibration reset, synchroniser, missing sine.
    * - R12
      - AC and noise after the transient run at the reset code.
      - minor
