@@ -20,6 +20,8 @@ LOWBIQ is a self-calibrating 20 MHz, Q = 1 universal biquad on SKY130 at 1.8 V, 
 
 vin2 is a gate and sits at vcm. vin1 and vin3 drive 4.8 pF directly and need a low-impedance source (the benches use 50 Ohm).
 
+The datasheet for an integrator, with the pins, the five responses, the calibration's use, the power by block and the main curves, is `doc/datasheet.md`.
+
 ## Layout
 
 The core (`lowbiq_core`: the VDIBA, the bias, the vcr with its gate feed and bootstrap, C1, C2 and the comparator) is drawn in Magic from the kit's device generators. The tune DAC stays a schematic with its estimated wire loads. Each block has its own script under `layout/`, and `layout/lowbiq_core.tcl` places them and types the wires between them.
@@ -37,6 +39,33 @@ The core measures 172 x 125 um, 21,504 um2 (`lowbiq_core.area_um2` of `signoff r
 
 `signoff/core.toml` holds the core alone. Its bench (`benches/core.sp`) drives the gate feed from a source behind 10 kOhm, searches the gate voltage that puts the low-pass lag at 90 degrees at 20 MHz, and reads f0 and Q there. Its two planted faults are a layout slip (the deep n-well left out under the vcr, caught by LVS as `vcm` shorted to the substrate) and a circuit slip drawn alike in layout and schematic (the buffer's XM5 well on `vdd`, caught by `core_f0`, 12.35 MHz at ss_cold).
 
+## Model
+
+`model/lowbiq.va` is the filter of Eq. (6) with the terms the extracted core shows: the OTA's gm with one pole, the `z` node's capacitance and conductance, the inverting buffer's gain and output admittance, the vcr's triode law against its gate voltage, the parasitic capacitances at `out`, and the DAC's geometric string as equations, so that a code gives `vc` and `vc` gives f0. `make model` compiles it with OpenVAF. It also carries large-signal terms taken from DC sweeps of the blocks.
+
+The locked `model` bench (`benches/model.tcl`) characterises the model afresh at each corner through signoff's header and netlist. It drives the extracted core in its low-pass tie on each input in turn at 10, 20 and 30 MHz and solves each node's equation for the blocks' parameters, reads the vcr's conductance against gate voltage from a 1 kHz current into `out`, copies C1 and C2 from the netlist, and reads the DAC's taps. It then compares the model's f0 with the transistor filter's at codes 0, 16, 32, 48 and 63 and prints the worst error. No parameter is fitted to the filter's f0 (note on the Verilog-A model).
+
+Records too long for CI run on the model with `make model-records` and are written to the page Model records: f0 against every code at every corner, THD against amplitude from 10 to 200 mV, and calibration from the four tone phases through the controller. The model reads 4.5 to 10.5 dB less THD than the transistors, so that record gives the trend with amplitude and not the product's THD.
+
+## Controller
+
+`rtl/lowbiq_cal.sv` is synthesised and routed by the stock OpenROAD flow on sky130hd at 80 MHz. The locked `flow` bench (`benches/flow.tcl`, with `flow/config.mk` and `flow/lowbiq_cal.sdc`) runs it in a folder of its own with the slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`) Liberty and a 5% derate in the SDC, then times the routed design with its parasitics at both corners and reports its power at typical. The kit has no Liberty at 1.71 V and 85 C, so the slow corner is the next slower one. The controller is 341 cells, 39 of them registers.
+
+The locked `logic` bench (`benches/logic.tcl`) runs the controller's 20 cases around a behavioural filter and comparator in Icarus and again in Verilator from the same sources, and then the Icarus reset test, which counts every output bit that is unknown after reset (note on the logic bench).
+
+The controller's power after `cal_done` is 208.2 uW at tt, 115.7 uA at 1.8 V, with only the clock running. The `whole` bench adds that current to the analog supplies' for `power_mw` (note on the controller's layout, timing and power).
+
+## Planted faults
+
+Each fault is a patch under `tests/faults/` that signoff applies to a copy, and each must turn a passing check into a failing one.
+
+| Fault | Kind | Configuration | Caught by |
+|---|---|---|---|
+| `vcr_without_deep_nwell`, the vcr drawn without its deep n-well | layout | `signoff/core.toml` | LVS, `vcm` shorted to the substrate |
+| `buffer_well_on_vdd`, XM5's well on vdd in layout and schematic alike | circuit | `signoff/core.toml` | `core_f0`, 12.35 MHz at ss_cold |
+| `vcr_narrow`, the vcr drawn and netlisted 14 um wide | circuit, moves the model's R_MOS by 14.5% at tt | `signoff/lowbiq.toml` | `span_high`, 23.47 MHz at ss_hot |
+| `pair_second_decision_not_inverted`, the vote compares only the low bit of the quadrant | logic | `signoff/lowbiq.toml` | `logic_bench`, 15 of the 20 cases fail in each simulator |
+
 ## Results
 
 The corners are the five of the locked limits (tt at 1.8 V and 27 C, ss at 1.71 V with high R and C at -40 C and 85 C, ff at 1.89 V with low R and C at -40 C and 85 C) and `ss_low_rc_cold`, slow transistors with low R and C at 1.71 V and -40 C, a crossing of the ranges that we keep as a corner. Every bench that instantiates the core simulates its extraction, with the DAC as a schematic. `loop` opens the filter at the OTA's `vp` gate, which is inside the core, so it keeps the schematic of the blocks, now without their estimated wire loads. The runs that made the figures are `signoff run signoff/lowbiq.toml` and `signoff run signoff/core.toml`, as `make test` calls them. signoff's own table of the first run (`build/signoff/lowbiq/spec/table.md`) marks its rows "on the schematic", because the DAC and the kit's logic cells that drive the pins stay netlists. The core in those runs is its extraction: the run's inputs in `report.json` list `build/layout/lowbiq_core.gds`, and its notes name only the DAC and the kit's cells as simulated without a layout.
@@ -53,12 +82,17 @@ The corners are the five of the locked limits (tt at 1.8 V and 27 C, ss at 1.71 
 | THD at 5 MHz | -30 dBc at most | -37.9 dBc | ff_cold | extracted core | met |
 | output noise | 250 uV at most | 124 uV | ff_hot | extracted core | met |
 | calibration time | 2 us at most | 1.92 us | all | extracted core | met |
-| total power | 1.3 mW at most, tt | 1.07 mW | tt | extracted core | met |
+| total power | 1.3 mW at most, tt | 1.21 mW | tt | extracted core, and the routed controller's power report | met |
 | loop phase margin (stability) | 40 deg at least | 46.4 deg | ff_cold | schematic, the break point is inside the core | met |
 | start-up | 1 us at most | 0.093 us | ss_cold | extracted core | met |
 | notch depth (stretch) | 30 dB at least | 17.4 dB | ff_hot | extracted core | missed, does not gate |
 | f0 tight (stretch) | 19.4 to 20.6 MHz | 19.33 MHz | ss_cold | extracted core | missed, does not gate |
-| model f0, logic bench, reset test, setup and hold slack, routing | | | | | not built yet |
+| model f0 against the transistors (model_f0), worst of five codes | 3% at most | 0.17 to 0.52% | ss_hot, ss_cold | model against the extracted core | met |
+| controller bench failures (logic_bench), Icarus and Verilator | 0 | 0 | | RTL | met |
+| unknown outputs after reset (logic_reset) | 0 | 0 | | RTL | met |
+| setup slack (slack_setup), slow and fast with 5% derate | 0 ns at least | 1.457 ns | slow | routed controller | met |
+| hold slack (slack_hold), slow and fast with 5% derate | 0 ns at least | 0.110 ns | fast | routed controller | met |
+| routing violations (route) | 0 | 0 | | routed controller | met |
 | acquisition (our own row), `cal_err` after calibration | 0 | 0 | all | extracted core | met |
 | bootstrap_charge (our own row), vc against the DAC at the decision edges | -5 to 5 mV | 1.09 to 6.60 mV | ss_low_rc_cold, ff_cold | extracted core | open |
 | cal_shift (our own row), large against small-signal f0 | -2 to 2% | -0.63 to 3.11% | tt, ss_low_rc_cold | extracted core | open |
@@ -69,24 +103,29 @@ The span is a schematic row in the specification. We hold it on the extracted co
 
 Calibration takes 152 cycles of the 80 MHz clock rather than the plan's 136. The first two trials keep the vc bridge closed for 12 cycles while the DAC settles from its largest steps, and the bridge holds vc on the final code for 8 cycles before `cal_done` rises. The controller adds two codes to the code it finds, 3 to 4% of f0 on the extracted core, for the comparator's aperture delay and the few millivolts that vc carries above the DAC during the trials (note on f0 landing low on the extracted core).
 
-Power is averaged over four tone periods after `cal_done`, with the 100 mV calibration tone still on and 40 uA added for the controller's logic, which is not simulated. With the tone stopped the same sum reads 0.91 mW at tt (`power_idle_mw`, a figure no row holds).
+Power is averaged over four tone periods after `cal_done`, with the 100 mV calibration tone still on. The controller's logic is not simulated, so the bench adds the 115.7 uA that the flow's power report gives for it after `cal_done`. With the tone stopped the same sum reads 1.05 mW at tt (`power_idle_mw`, a figure no row holds).
 
-Two of our own rows are open. `cal_shift` misses at `ss_low_rc_cold`, where the inverting buffer compresses more than the class AB pair expands, with 3.11% on the extracted core (note on the calibration point against the small-signal f0). f0 still lands at 20.51 MHz there. `bootstrap_charge` misses at ff_cold with 6.60 mV and at ff_hot with 5.09 mV. There the figure rose with the class AB stage and the lvt plate switches, while f0 after calibration is 20.01 and 20.07 MHz, and we have not separated how much of it is charge and how much the bootstrap's even harmonic at the decision edges (note on vc at the decision edges). At ff_cold it already missed on the schematic. At ff_hot the schematic reads 3.93 mV, and the wiring that the layout adds around `vc` makes up the rest (note on the bridge's complement next to `vc`).
+Two of our own rows are open. `cal_shift` misses at `ss_low_rc_cold`, where the inverting buffer compresses more than the class AB pair expands, with 3.11% on the extracted core (note on the calibration point against the small-signal f0). f0 still lands at 20.51 MHz there. `bootstrap_charge` misses at ff_cold with 6.60 mV and at ff_hot with 5.09 mV. There the figure rose with the class AB stage and the lvt plate switches, while f0 after calibration is 20.01 and 20.07 MHz, and most of it at ff_cold is the channel's even harmonic, which the bootstrap carries onto `vc` by design, rather than charge (note on bootstrap charge at the fast corners, with three recorded attempts). At ff_cold it already missed on the schematic. At ff_hot the schematic reads 3.93 mV, and the wiring that the layout adds around `vc` makes up the rest (note on the bridge's complement next to `vc`).
 
 Rows marked open are listed with their reasons in `signoff/pending`, which `make test` prints at its end. The six crossings of the specification's ranges are run once, outside CI, by `make crossings`, whose results are on the page Range crossings.
 
 ## Running
 
-The project needs `signoff`, the sign-off command installed on the chip machine (it is not part of this tree), together with ngspice 45, Magic, Verilator, Icarus Verilog, Yosys and Tcl, and the sky130A kit under `$PDK_ROOT`. `signoff` judges what the benches print against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the chip machine (it is not part of this tree), together with ngspice 45, Magic, Verilator, Icarus Verilog, Yosys, OpenVAF, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Tcl with tcllib and Python 3, and the sky130A kit under `$PDK_ROOT`. The datasheet's plots also need matplotlib, which `make datasheet-plots` installs into a virtual environment under `build/`. `signoff` judges what the benches print against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it runs |
 |---|---|
 | `make whole` | the main job: the whole circuit at tt from reset, calibration through d_cosim, then AC, noise and THD at the found code |
 | `make layout` | the core's layout: each block's Magic script, then the core's, into `build/layout/` |
 | `make layout-png` | `doc/lowbiq_core_layout.png`, rendered from the built GDS with KLayout |
-| `make test` | the tests: the layout, the measurement scripts' tests, the controller's Icarus cases and reset test, a synthesis read, then `signoff run` on each configuration in `signoff/` and the pending list |
+| `make model` | the Verilog-A model, compiled by OpenVAF into `build/model/lowbiq.osdi` |
+| `make logic` | the locked logic bench: the controller's cases in Icarus and Verilator and the reset test |
+| `make flow` | the locked flow bench: the controller through the stock OpenROAD flow into `build/flow`, then its slack, routing violations and power |
+| `make test` | the tests: the layout, the model, the measurement scripts' tests, the controller's Icarus cases and reset test, a synthesis read, then `signoff run` on each configuration in `signoff/` and the pending list |
 | `make blocks` | the block benches at every corner: VDIBA operating point, large-signal swing, comparator (also with 10 mismatch samples) and tune DAC |
 | `make crossings` | every bench once at the six crossings of the specification's ranges and the block benches at the five corners, then `doc/crossings.rst`. `make test` does not run it |
+| `make model-records` | the model's records at every corner (f0 against code, THD against amplitude, calibration from the four tone phases), then `doc/model_records.rst`. `make test` does not run it |
+| `make datasheet-plots` | the datasheet's runs (`whole` at tt, f0 against code at the six corners, the responses, noise, source resistance and power at the code found) and its plots in `doc/`. `make test` does not run it |
 
 One `whole` run at tt on the extracted core takes 135 s of wall time on one core (`signoff sim signoff/lowbiq.toml whole --corner tt --samples 0`, timed with `/usr/bin/time` on an idle machine), against 87 s on the schematic. `make crossings` took 13 min 58 s, three runs at a time. The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took 6 min 20 s on the machine's 8 cores, 5 min 30 s of it in the spec check of `signoff run signoff/lowbiq.toml`.
 
@@ -97,10 +136,12 @@ One `whole` run at tt on the extracted core takes 135 s of wall time on one core
 | `cells/` | one block a file: `vdiba`, `bias`, `tune_dac` (typed out by `tune_dac.tcl`), `comparator`, `lowbiq_core`, `lowbiq` |
 | `layout/` | the Magic scripts of the core's blocks (`filter_capacitors`, `gate_feed`, `vdiba_bias`, `comparator`) and of the core, the procedures they share (`draw.tcl`) and the renderer of the layout's picture |
 | `rtl/` | `lowbiq_cal.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks for the locked rows (`whole`, `span`, `loop`, `startup`), the core's own bench (`core`) and the block benches, with the Tcl measurements they use |
-| `signoff/` | `lowbiq.toml`, the locked `lowbiq.limits.toml` copied from the specification's lock, `core.toml` for the drawn core alone, `pending`, and `crossings/lowbiq.toml`, which adds the crossings as corners outside CI's reach |
+| `model/` | `lowbiq.va`, the Verilog-A filter |
+| `flow/` | the controller's flow configuration, SDC and timing and power report script |
+| `benches/` | ngspice decks for the locked rows (`whole`, `span`, `loop`, `startup`), the command benches `model`, `logic` and `flow`, the core's own bench (`core`), the block benches and the datasheet's benches, with the Tcl measurements they use |
+| `signoff/` | `lowbiq.toml`, the locked `lowbiq.limits.toml` copied from the specification's lock, `core.toml` for the drawn core alone, `pending`, `crossings/lowbiq.toml`, which adds the crossings as corners outside CI's reach, and `datasheet/lowbiq.toml`, which adds the datasheet's benches, also outside it |
 | `tests/` | tests of the measurement scripts, the controller's Icarus benches, the inputs they read, and the planted faults (`faults/`) |
-| `doc/` | the design review table, the crossings' table (`crossings.rst`, written by `crossings.tcl`), the layout's picture (written by `make layout-png`) and one note for each design failure |
+| `doc/` | the datasheet and its plots (written by `datasheet_plots.py`), the design review table, the crossings' table (`crossings.rst`, written by `crossings.tcl`), the model's records (`model_records.rst`, written by `model_records.tcl`), the layout's picture (written by `make layout-png`) and one note for each design failure |
 
 ## Departures from the specification's device list
 
