@@ -1,4 +1,4 @@
-# LOWBIQ datasheet (draft)
+# LOWBIQ datasheet
 
 LOWBIQ is a second-order universal filter for SKY130 at 1.8 V, set to f0 = 20 MHz and Q = 1 by an on-chip calibration. It is meant as the anti-alias and channel filter ahead of the ADC in a network PHY's auxiliary receiver. The filter is the resistorless single-VDIBA biquad of "New resistorless tunable voltage-mode universal filter using single VDIBA" (Section 2, Fig. 3). One voltage differencing inverting buffered amplifier, two 4.8 pF MIM capacitors and an nfet_01v8_lvt in triode as the resistor make up the filter. Low-pass, band-pass, high-pass, band-reject and all-pass responses are chosen by how the three inputs are tied.
 
@@ -39,7 +39,7 @@ The core (`lowbiq_core`: VDIBA, bias, vcr with its gate feed and bootstrap, C1, 
 
 | Pin | Direction | Level | Load or drive |
 |---|---|---|---|
-| `vdd`, `vss` | supply | 1.71 to 1.89 V | 0.44 mA at tt without signal and 0.56 mA during calibration, not counting `ibias` (Power) |
+| `vdd`, `vss` | supply | 1.71 to 1.89 V | 0.44 mA at tt without signal and 0.56 mA during calibration, not counting `ibias` or the controller's 0.12 mA (Power) |
 | `vin1` | input | capacitive input, the testbenches hold its DC at 0 V | 4.8 pF (C1) to `out`. The source resistance moves f0 and Q (Source resistance), 50 Ohm in the testbenches |
 | `vin2` | input | DC at `vcm`, 100 mV peak during calibration, THD specified at 50 mV peak | gate of the OTA's inverting input |
 | `vin3` | input | capacitive input, the testbenches hold its DC at 0 V | 4.8 pF (C2) to `z`. The source resistance moves f0 and Q (Source resistance), 50 Ohm in the testbenches |
@@ -167,11 +167,53 @@ The breakdown is taken at tt and code 30 from a testbench that builds the core f
 | `vc` feed and bootstrap switches | 0.0 uA | 0.0 uA | 0.0 uA |
 | Kit cells at the code and control pins | 0.1 uA | 0.0 uA | 0.0 uA |
 | Kit clock buffer on `clk` | 1.9 uA | 1.9 uA | 1.9 uA |
-| Controller logic | from the flow's power report | | |
 | Total without the controller | 1.047 mW | 0.991 mW | 0.837 mW |
+| Controller logic, from the flow's power report | | 115.7 uA | 115.7 uA |
+| Total with the controller | | 1.199 mW | 1.045 mW |
 
 `signoff sim signoff/datasheet/lowbiq.toml datasheet_power --corner tt --at code=30` (schematic), figures `*_calibration_ua`, `*_tone_ua`, `*_idle_ua` and `power_*_mw`.
 
 The VDIBA's class AB stage draws 86 uA more with the calibration tone than without it. After calibration the comparator's enable is low and its clock inverters still draw 3.8 uA from the 80 MHz clock. The bias's replica also draws 20 uA from `vcm`, which the reference supplies rather than `vdd` (Pins).
 
-The extracted core agrees with these figures within 1%. The analog supply's share of the sum (VDIBA, bias, DAC, comparator and switches) is 0.988 mW after calibration with the tone on and 0.834 mW idle. The whole circuit draws 0.996 mW (`power_analog_mw`) and 0.841 mW (`power_idle_mw` less the 40 uA that the testbench adds for the controller) in the same states, from `signoff sim signoff/lowbiq.toml whole --corner tt --samples 0` (extracted).
+The extracted core agrees with these figures within 1%. The analog supply's share of the sum (VDIBA, bias, DAC, comparator and switches) is 0.988 mW after calibration with the tone on and 0.834 mW idle. The whole circuit draws 0.996 mW (`power_analog_mw`) and 0.841 mW (`power_idle_mw` less the controller's current that the testbench adds) in the same states, from `signoff sim signoff/lowbiq.toml whole --corner tt --samples 0` (extracted).
+
+The controller's logic is not simulated in the testbenches. Its current is `current_ua` of the `flow` bench, `report_power` at tt on the routed controller with its parasitics at 80 MHz, with every input static and every register holding as after `cal_done`, so that only the clock toggles. It is 208.2 uW, 126 uW in the registers' clock pins and 82 uW in the clock tree, and `whole` adds it to `power_mw` and `power_idle_mw`. During calibration the controller's registers also switch, which the report does not cover. The controller has no clock gate, so it draws this for as long as `clk` runs.
+
+## Model
+
+A Verilog-A model of the filter, `model/lowbiq.va`, is compiled with OpenVAF for system simulation. It holds Eq. (6) with the OTA's gm and pole, the `z` node's capacitance and conductance, the buffer's gain and output admittance, the vcr's conductance against its gate voltage, the parasitic capacitances at `out` and the DAC's string as equations, so that the code pins set f0 as they do on the chip. Its parameters are characterised at each corner from the extracted core and the DAC by the `model` bench, and its f0 agrees with the transistors within 0.52% over codes 0 to 63 and the six corners. It reads 4.5 to 10.5 dB less THD than the transistors, so it is not a model of the filter's distortion. The model and its parameters at each corner are described in the note on the Verilog-A model, and its long records (f0 against every code, THD against amplitude and calibration from the four tone phases) on the page Model records.
+
+## Results
+
+The figures below come from the sign-off runs that CI makes, `signoff run signoff/lowbiq.toml` and `signoff run signoff/core.toml`, at the six corners (tt, ss_cold, ss_hot, ff_cold, ff_hot and ss_low_rc_cold) and with ten fixed mismatch samples at tt where the row asks for them. "Extracted" is the drawn core's extraction with the DAC and the kit's cells as netlists. The controller's figures come from its RTL and its routed layout.
+
+| Row | Limit | Result | Where | Source | Status |
+|---|---|---|---|---|---|
+| f0 after calibration | 19 to 21 MHz | 19.33 to 20.51 MHz | ss_cold, ss_low_rc_cold | extracted | met |
+| f0 after calibration, ten mismatch samples | 19 to 21 MHz | 19.66 to 20.62 MHz | tt | extracted | met |
+| f0 at code 0 | 16 MHz at most | 15.23 MHz | ff_cold | extracted | met |
+| f0 at code 63 | 24 MHz at least | 24.29 MHz | ss_hot | extracted | met |
+| Q after calibration | 0.75 to 1.33 | 0.88 to 1.12 | ss_cold, ff_cold | extracted | met |
+| Low-pass THD, 5 MHz, 50 mV peak | -30 dBc at most | -37.9 dBc | ff_cold | extracted | met |
+| Low-pass output noise, 10 kHz to 100 MHz | 250 uV at most | 124 uV | ff_hot | extracted, from `.noise` | met |
+| Calibration time from reset release | 2 us at most | 1.92 us | every corner | extracted | met |
+| Total power | 1.3 mW at most, tt | 1.21 mW | tt | extracted, with the controller's power report | met |
+| Model f0 against the transistors, worst of five codes | 3% at most | 0.52% | ss_cold | model against extracted | met |
+| Low-pass lag at 20 MHz after calibration, tt | 80 to 100 deg | 91.5 deg | tt | extracted | met |
+| The same at every corner | 80 to 100 deg | 88.9 to 93.9 deg | ff_hot, ss_cold | extracted | met |
+| Loop phase margin | 40 deg at least | 46.4 deg | ff_cold | schematic, the loop's break point is inside the core | met |
+| Start-up after the supply ramp | 1 us at most | 0.093 us | ss_cold | extracted | met |
+| Controller bench failures, Icarus and Verilator | 0 | 0 | | RTL | met |
+| Unknown controller outputs after reset | 0 | 0 | | RTL | met |
+| Controller setup slack, slow and fast, 5% derate | 0 ns at least | 1.457 ns | slow | routed controller | met |
+| Controller hold slack, slow and fast, 5% derate | 0 ns at least | 0.110 ns | fast | routed controller | met |
+| Controller routing violations | 0 | 0 | | routed controller | met |
+| Band-reject notch depth (stretch) | 30 dB at least | 17.4 dB | ff_hot | extracted | missed, gates nothing |
+| f0 within 3% after calibration (stretch) | 19.4 to 20.6 MHz | 19.33 MHz | ss_cold | extracted | missed, gates nothing |
+| `cal_err` after calibration (our own row) | 0 | 0 | every corner | extracted | met |
+| `vc` against the DAC at the decision edges (our own row) | -5 to 5 mV | 1.09 to 6.60 mV | ss_low_rc_cold, ff_cold | extracted | open, best figure 6.60 mV |
+| Large-signal calibration point against the small-signal f0 (our own row) | -2 to 2% | -0.63 to 3.11% | tt, ss_low_rc_cold | extracted | open, best figure 3.11% |
+| Q of the core alone where its gate sets 20 MHz | 0.75 to 1.33 | 0.84 to 1.10 | ss_cold, ff_cold | extracted, `signoff/core.toml` | met |
+| f0 of the core alone at the end of its gate search | 19 to 21 MHz | 20.00 MHz | every corner | extracted, `signoff/core.toml` | met |
+
+The two open rows are our own. `vc` against the DAC misses at the fast corners, where most of it is the channel's even harmonic that the bootstrap carries onto `vc` by design, and f0 after calibration there is within 0.4% of 20 MHz. The calibration point misses at ss_low_rc_cold, where the inverting buffer compresses under the 100 mV tone, and f0 there is 20.51 MHz. Both are listed with their recorded attempts in `signoff/pending`. The notch is read with the testbenches' 50 Ohm sources, and reaches 27.8 dB at tt with 1 Ohm sources (Source resistance).
