@@ -334,6 +334,25 @@ proc model::pole {frequencies values} {
     list [expr {$sum/[llength $values]}] $tau
 }
 
+# NORMAL EQUATIONS
+# Rows of three real coefficients and a right-hand side, summed into the three equations of least
+# squares, as the complex rows that solve3 takes
+proc model::normal_equations {rows} {
+    set normal {}
+    for {set i 0} {$i < 3} {incr i} {
+        set normal_row {}
+        for {set j 0} {$j < 4} {incr j} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $i]*[lindex $row $j]}]
+            }
+            lappend normal_row [list $sum 0]
+        }
+        lappend normal $normal_row
+    }
+    return $normal
+}
+
 # BUFFER OUTPUT ADMITTANCE
 # yb = g_high + (g_low - g_high) / (1 + j omega tau) + j omega c, M5 losing hold of wn above 1/tau
 # as its gate follows. For each tau the rest is linear, so least squares over the real and
@@ -352,19 +371,7 @@ proc model::admittance_for {frequencies values tau} {
         lappend rows [list 1.0 [expr {1/$d}] 0.0 [lindex $value 0]]
         lappend rows [list 0.0 [expr {-$w*$tau/$d}] [expr {$w/$unit}] [lindex $value 1]]
     }
-    set normal {}
-    for {set i 0} {$i < 3} {incr i} {
-        set row {}
-        for {set j 0} {$j < 4} {incr j} {
-            set sum 0.0
-            foreach r $rows {
-                set sum [expr {$sum + [lindex $r $i]*[lindex $r $j]}]
-            }
-            lappend row [list $sum 0]
-        }
-        lappend normal $row
-    }
-    lassign [solve3 $normal] high step c
+    lassign [solve3 [normal_equations $rows]] high step c
     set law [dict create g_high [lindex $high 0] g_low [expr {[lindex $high 0] + [lindex $step 0]}] \
         tau $tau c [expr {[lindex $c 0]/$unit}]]
     set residual 0.0
@@ -427,20 +434,8 @@ proc model::shape {x_list y_list functions} {
         }
         lappend rows [concat $row $y]
     }
-    set normal {}
-    for {set i 0} {$i < 3} {incr i} {
-        set normal_row {}
-        for {set j 0} {$j < 4} {incr j} {
-            set sum 0.0
-            foreach row $rows {
-                set sum [expr {$sum + [lindex $row $i]*[lindex $row $j]}]
-            }
-            lappend normal_row [list $sum 0]
-        }
-        lappend normal $normal_row
-    }
     set coefficients {}
-    foreach value [solve3 $normal] {
+    foreach value [solve3 [normal_equations $rows]] {
         lappend coefficients [lindex $value 0]
     }
     return [list $coefficients $widest]
