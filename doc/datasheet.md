@@ -185,35 +185,35 @@ A Verilog-A model of the filter, `model/lowbiq.va`, is compiled with OpenVAF for
 
 ## Results
 
-The figures below come from the sign-off runs that CI makes, `signoff run signoff/lowbiq.toml` and `signoff run signoff/core.toml`, at the six corners (tt, ss_cold, ss_hot, ff_cold, ff_hot and ss_low_rc_cold) and with ten fixed mismatch samples at tt where the row asks for them. "Extracted" is the drawn core's extraction with the DAC and the kit's cells as netlists. The controller's figures come from its RTL and its routed layout.
+The figures below come from the two sign-off runs that CI makes, named in each row, at the six corners (tt, ss_cold, ss_hot, ff_cold, ff_hot and ss_low_rc_cold) and with ten fixed mismatch samples at tt where the row asks for them. "Extracted" is the drawn core's extraction with the DAC and the kit's cells as netlists. signoff's own table of the first run marks its rows "on the schematic", because the DAC and the kit's cells have no layout, while the core in it is the extraction. The controller's figures come from its RTL and its routed layout.
 
-| Row | Limit | Result | Where | Source | Status |
-|---|---|---|---|---|---|
-| f0 after calibration | 19 to 21 MHz | 19.33 to 20.51 MHz | ss_cold, ss_low_rc_cold | extracted | met |
-| f0 after calibration, ten mismatch samples | 19 to 21 MHz | 19.66 to 20.62 MHz | tt | extracted | met |
-| f0 at code 0 | 16 MHz at most | 15.23 MHz | ff_cold | extracted | met |
-| f0 at code 63 | 24 MHz at least | 24.29 MHz | ss_hot | extracted | met |
-| Q after calibration | 0.75 to 1.33 | 0.88 to 1.12 | ss_cold, ff_cold | extracted | met |
-| Low-pass THD, 5 MHz, 50 mV peak | -30 dBc at most | -37.9 dBc | ff_cold | extracted | met |
-| Low-pass output noise, 10 kHz to 100 MHz | 250 uV at most | 124 uV | ff_hot | extracted, from `.noise` | met |
-| Calibration time from reset release | 2 us at most | 1.92 us | every corner | extracted | met |
-| Total power | 1.3 mW at most, tt | 1.21 mW | tt | extracted, with the controller's power report | met |
-| Model f0 against the transistors, worst of five codes | 3% at most | 0.52% | ss_cold | model against extracted | met |
-| Low-pass lag at 20 MHz after calibration, tt | 80 to 100 deg | 91.5 deg | tt | extracted | met |
-| The same at every corner | 80 to 100 deg | 88.9 to 93.9 deg | ff_hot, ss_cold | extracted | met |
-| Loop phase margin | 40 deg at least | 46.4 deg | ff_cold | schematic, the loop's break point is inside the core | met |
-| Start-up after the supply ramp | 1 us at most | 0.093 us | ss_cold | extracted | met |
-| Controller bench failures, Icarus and Verilator | 0 | 0 | | RTL | met |
-| Unknown controller outputs after reset | 0 | 0 | | RTL | met |
-| Controller setup slack, slow and fast, 5% derate | 0 ns at least | 1.457 ns | slow | routed controller | met |
-| Controller hold slack, slow and fast, 5% derate | 0 ns at least | 0.110 ns | fast | routed controller | met |
-| Controller routing violations | 0 | 0 | | routed controller | met |
-| Band-reject notch depth (stretch) | 30 dB at least | 17.4 dB | ff_hot | extracted | missed, gates nothing |
-| f0 within 3% after calibration (stretch) | 19.4 to 20.6 MHz | 19.33 MHz | ss_cold | extracted | missed, gates nothing |
-| `cal_err` after calibration (our own row) | 0 | 0 | every corner | extracted | met |
-| `vc` against the DAC at the decision edges (our own row) | -5 to 5 mV | 1.09 to 6.60 mV | ss_low_rc_cold, ff_cold | extracted | open, best figure 6.60 mV |
-| Large-signal calibration point against the small-signal f0 (our own row) | -2 to 2% | -0.63 to 3.11% | tt, ss_low_rc_cold | extracted | open, best figure 3.11% |
-| Q of the core alone where its gate sets 20 MHz | 0.75 to 1.33 | 0.84 to 1.10 | ss_cold, ff_cold | extracted, `signoff/core.toml` | met |
-| f0 of the core alone at the end of its gate search | 19 to 21 MHz | 20.00 MHz | every corner | extracted, `signoff/core.toml` | met |
+| Row | Limit | Result | Where | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| f0 after calibration | 19 to 21 MHz | 19.33 to 20.51 MHz | ss_cold, ss_low_rc_cold | extracted | `signoff run signoff/lowbiq.toml` | met |
+| f0 after calibration, ten mismatch samples | 19 to 21 MHz | 19.66 to 20.62 MHz | tt | extracted | `signoff run signoff/lowbiq.toml` | met |
+| f0 at code 0 | 16 MHz at most | 15.23 MHz | ff_cold | extracted | `signoff run signoff/lowbiq.toml` | met |
+| f0 at code 63 | 24 MHz at least | 24.29 MHz | ss_hot | extracted | `signoff run signoff/lowbiq.toml` | met |
+| Q after calibration | 0.75 to 1.33 | 0.88 to 1.12 | ss_cold, ff_cold | extracted | `signoff run signoff/lowbiq.toml` | met |
+| Low-pass THD, 5 MHz, 50 mV peak | -30 dBc at most | -37.9 dBc | ff_cold | extracted | `signoff run signoff/lowbiq.toml` | met |
+| Low-pass output noise, 10 kHz to 100 MHz | 250 uV at most | 124 uV | ff_hot | extracted, from `.noise` | `signoff run signoff/lowbiq.toml` | met |
+| Calibration time from reset release | 2 us at most | 1.92 us | every corner | extracted | `signoff run signoff/lowbiq.toml` | met |
+| Total power | 1.3 mW at most, tt | 1.21 mW | tt | extracted, with the controller's power report | `signoff run signoff/lowbiq.toml` | met |
+| Model f0 against the transistors, worst of five codes | 3% at most | 0.52% | ss_cold | model against extracted | `signoff run signoff/lowbiq.toml` | met |
+| Low-pass lag at 20 MHz after calibration, tt | 80 to 100 deg | 91.5 deg | tt | extracted | `signoff run signoff/lowbiq.toml` | met |
+| The same at every corner | 80 to 100 deg | 88.9 to 93.9 deg | ff_hot, ss_cold | extracted | `signoff run signoff/lowbiq.toml` | met |
+| Loop phase margin | 40 deg at least | 46.4 deg | ff_cold | schematic, the loop's break point is inside the core | `signoff run signoff/lowbiq.toml` | met |
+| Start-up after the supply ramp | 1 us at most | 0.093 us | ss_cold | extracted | `signoff run signoff/lowbiq.toml` | met |
+| Controller bench failures, Icarus and Verilator | 0 | 0 | | RTL | `signoff run signoff/lowbiq.toml` | met |
+| Unknown controller outputs after reset | 0 | 0 | | RTL | `signoff run signoff/lowbiq.toml` | met |
+| Controller setup slack, slow and fast, 5% derate | 0 ns at least | 1.457 ns | slow | routed controller | `signoff run signoff/lowbiq.toml` | met |
+| Controller hold slack, slow and fast, 5% derate | 0 ns at least | 0.110 ns | fast | routed controller | `signoff run signoff/lowbiq.toml` | met |
+| Controller routing violations | 0 | 0 | | routed controller | `signoff run signoff/lowbiq.toml` | met |
+| Band-reject notch depth (stretch) | 30 dB at least | 17.4 dB | ff_hot | extracted | `signoff run signoff/lowbiq.toml` | missed, gates nothing |
+| f0 within 3% after calibration (stretch) | 19.4 to 20.6 MHz | 19.33 MHz | ss_cold | extracted | `signoff run signoff/lowbiq.toml` | missed, gates nothing |
+| `cal_err` after calibration (our own row) | 0 | 0 | every corner | extracted | `signoff run signoff/lowbiq.toml` | met |
+| `vc` against the DAC at the decision edges (our own row) | -5 to 5 mV | 1.09 to 6.60 mV | ss_low_rc_cold, ff_cold | extracted | `signoff run signoff/lowbiq.toml` | open, best figure 6.60 mV |
+| Large-signal calibration point against the small-signal f0 (our own row) | -2 to 2% | -0.63 to 3.11% | tt, ss_low_rc_cold | extracted | `signoff run signoff/lowbiq.toml` | open, best figure 3.11% |
+| Q of the core alone where its gate sets 20 MHz | 0.75 to 1.33 | 0.84 to 1.10 | ss_cold, ff_cold | extracted | `signoff run signoff/core.toml` | met |
+| f0 of the core alone at the end of its gate search | 19 to 21 MHz | 20.00 MHz | every corner | extracted | `signoff run signoff/core.toml` | met |
 
 The two open rows are our own. `vc` against the DAC misses at the fast corners, where most of it is the channel's even harmonic that the bootstrap carries onto `vc` by design, and f0 after calibration there is within 0.4% of 20 MHz. The calibration point misses at ss_low_rc_cold, where the inverting buffer compresses under the 100 mV tone, and f0 there is 20.51 MHz. Both are listed with their recorded attempts in `signoff/pending`. The notch is read with the testbenches' 50 Ohm sources, and reaches 27.8 dB at tt with 1 Ohm sources (Source resistance).
