@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] model_fit.tcl]
+source [file join [file dirname [info script]] tone.tcl]
 
 set root [pwd]
 set benches [file join $root benches]
@@ -9,6 +10,8 @@ set osdi [file join $root build model lowbiq.osdi]
 # Identification frequencies span the codes' f0 over the corners, and the compared codes span the DAC.
 set frequencies {10e6 20e6 30e6}
 set codes {0 16 32 48 63}
+# The gate feed's corner sits near 1 MHz, so the bootstrap is read down to half of it.
+set bootstrap_frequencies {0.5e6 1e6 2e6 5e6}
 set vcr_points 25
 
 # DECKS
@@ -112,7 +115,7 @@ proc capacitor_copies {netlist} {
 
 # CHARACTERISATION
 proc characterise {} {
-    global env kit_cells root frequencies vcr_points
+    global env kit_cells root frequencies vcr_points bootstrap_frequencies
     set taps {}
     for {set k 0} {$k < 63} {incr k} {
         lappend taps xdac.tap$k
@@ -126,6 +129,11 @@ proc characterise {} {
             "  foreach node out vin1 vin2 vin3 xcore.z xcore.wn xcore.vc" "    let re = real(v(\$node))" \
             "    let im = imag(v(\$node))" "    echo \"{\$source}_at_${f}_{\$node} = \$&re \$&im\"" "  end" \
             "  alter \$source ac = 0" "  destroy \$curplot" "end"
+    }
+    foreach f $bootstrap_frequencies {
+        lappend excitations "alter vin2 ac = 1" "ac lin 1 $f $f" "foreach node out xcore.wn xcore.vc" \
+            "  let re = real(v(\$node))" "  let im = imag(v(\$node))" "  echo \"vin2_at_${f}_{\$node} = \$&re \$&im\"" \
+            "end" "alter vin2 ac = 0" "destroy \$curplot"
     }
     set deck [template model_core.sp [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
         @CELLS@ $kit_cells @GATE@ 1.5 @CAPACITORS@ [capacitor_copies $env(SIGNOFF_NETLIST)] \
@@ -143,8 +151,8 @@ proc sweep_lines {name source from to x y} {
 }
 
 proc large_signal {p} {
-    global env root
-    set gate [expr {[lindex [dict get $p taps] 32] - [dict get $p vcm]}]
+    global env root folder
+    set gate_drive [expr {[lindex [dict get $p taps] 32] - [dict get $p vcm]}]
     set sweeps [join [list \
         [sweep_lines ota vd -0.25 0.25 {v(out_ota) - v(vcm)} {i(vz)}] \
         [sweep_lines pushing vzb {$zlow} {$zhigh} {v(z_buffer) - $z0} {i(vwb)}] \
@@ -152,7 +160,7 @@ proc large_signal {p} {
         [sweep_lines vcr vds -0.15 0.15 {v(drain) - v(source)} {-i(vds)}] \
         [sweep_lines body vmean -0.1 0.1 {v(mean) - v(vcm)} {-i(vdrain_mean)/10m}]] \n]
     set figures [run model_blocks [template model_blocks.sp [list @HEADER@ $env(SIGNOFF_HEADER) @ROOT@ $root \
-        @GATE@ $gate @SWEEPS@ $sweeps]]]
+        @GATE@ $gate_drive @SWEEPS@ $sweeps]]]
     foreach name {ota pushing following vcr body} {
         set x_list {}
         set y_list {}
@@ -170,25 +178,45 @@ proc large_signal {p} {
     dict set p buffer_overdrive $overdrive
     lassign [model::square_law {*}$sweep(following)] slope overdrive
     dict set p follower_overdrive $overdrive
+    dict set p buffer_cross [model::cross_term [dict get $figures crossing]]
+
+    # M5's gate at 5 MHz
+    set columns [tone::read_columns [file join $folder model_gate_charge.txt]]
+    set stop [lindex [dict get $columns time] end]
+    foreach node {wn_buffer vb5_buffer} {
+        lassign [tone::window [dict get $columns time] [dict get $columns v($node)] [expr {$stop - 400e-9}] $stop] \
+            t samples($node)
+    }
+    set gate [model::gate_charge 5e6 [phasor [tone::component $t $samples(wn_buffer) 5e6]] \
+        [phasor [tone::component $t $samples(vb5_buffer) 5e6]] [phasor [tone::component $t $samples(vb5_buffer) 10e6]]]
+    dict set p follower_gate_charge [dict get $gate charge]
+    dict set p follower_gate_quadrature [dict get $gate quadrature]
+
     lassign [model::expansion {*}$sweep(vcr)] slope k1 k3
     dict set p vcr_k1 $k1
     dict set p vcr_k3 $k3
 
-    # The conductance moves with the channel's mean through the body effect, and through the gate's
-    # shortfall in following it, since the bootstrap carries a fraction of the mean to the gate.
+    # The body effect as a rise of the threshold with the channel's mean, from the conductance's slope
+    # and the law's own slope at the sweep's drive
     lassign [model::compression {*}$sweep(body)] slope k2 k3
     set g0 [lindex [lindex $sweep(body) 1] [expr {[llength [lindex $sweep(body) 1]]/2}]]
     set law [dict create slope [dict get $p vcr_slope] vt [dict get $p vcr_vt] knee [dict get $p vcr_knee] \
         theta [dict get $p vcr_theta]]
-    set drive [expr {([model::triode $law [expr {$gate + 1e-3}]] - [model::triode $law [expr {$gate - 1e-3}]]) \
-        /2e-3/[model::triode $law $gate]}]
-    dict set p vcr_mean [expr {$slope/$g0 + $drive*([dict get $p bootstrap] - 1.0)}]
-    dict set p vcr_body [expr {$slope/$g0}]
+    set drive [expr {([model::triode $law [expr {$gate_drive + 1e-3}]] - [model::triode $law [expr {$gate_drive - 1e-3}]]) \
+        /2e-3/[model::triode $law $gate_drive]}]
+    dict set p vcr_body [expr {-$slope/$g0/$drive}]
     return $p
 }
 
+# A component of tone::component, amplitude and phase in degrees, as a complex phasor
+proc phasor {component} {
+    lassign $component amplitude phase
+    set radians [expr {$phase*acos(-1)/180}]
+    list [expr {$amplitude*cos($radians)}] [expr {$amplitude*sin($radians)}]
+}
+
 proc parameters {figures} {
-    global frequencies
+    global frequencies bootstrap_frequencies
     set pi [expr {acos(-1)}]
     set vcm [model::figure $figures dc_vcm]
     set p [dict create]
@@ -206,7 +234,7 @@ proc parameters {figures} {
     set gm_values {}
     set buffer_values {}
     set admittances {}
-    foreach key {c_z g_z c_out c_in c_bridge g_ac bootstrap} {
+    foreach key {c_z g_z c_out c_in c_bridge g_ac} {
         set sums($key) 0.0
     }
     foreach f $frequencies {
@@ -233,14 +261,23 @@ proc parameters {figures} {
         set sums(c_in) [expr {$sums(c_in) + [lindex $yin 1]/$w}]
         set sums(c_bridge) [expr {$sums(c_bridge) + [lindex $yv 1]/$w}]
         set sums(g_ac) [expr {$sums(g_ac) + [lindex $yv 0]}]
-        # the part of the channel's mean that reaches the gate, driven on vin2 as the low-pass is
-        set e [dict get $by_source vin2]
-        set mean [model::mul {0.5 0} [model::add [dict get $e out] [dict get $e wn]]]
-        set sums(bootstrap) [expr {$sums(bootstrap) + [lindex [model::div [model::figure $figures vin2_at_${f}_xcore.vc 2] $mean] 0]}]
     }
-    foreach key {c_z g_z c_out c_in c_bridge g_ac bootstrap} {
+    foreach key {c_z g_z c_out c_in c_bridge g_ac} {
         dict set p $key [expr {$sums($key)/[llength $frequencies]}]
     }
+
+    # BOOTSTRAP
+    # the part of the channel's mean that reaches the gate, driven on vin2 as the low-pass is
+    set ratios {}
+    set all_frequencies [lsort -real [concat $bootstrap_frequencies $frequencies]]
+    foreach f $all_frequencies {
+        set mean [model::mul {0.5 0} [model::add [model::figure $figures vin2_at_${f}_out 2] \
+            [model::figure $figures vin2_at_${f}_xcore.wn 2]]]
+        lappend ratios [model::div [model::figure $figures vin2_at_${f}_xcore.vc 2] $mean]
+    }
+    set bootstrap [model::high_pass $all_frequencies $ratios]
+    dict set p bootstrap_fraction [dict get $bootstrap fraction]
+    dict set p bootstrap_tau [dict get $bootstrap tau]
     lassign [model::pole $frequencies $gm_values] gm gm_tau
     dict set p gm $gm
     dict set p gm_tau $gm_tau
@@ -307,11 +344,14 @@ proc model_card {p} {
                         buffer_g_low buffer_g_low buffer_g_high buffer_g_high buffer_gate_tau buffer_gate_tau
                         vcr_slope vcr_slope vcr_vt vcr_vt vcr_knee vcr_knee vcr_theta vcr_theta
                         dac_bottom dac_bottom ota_k2 ota_k2 ota_k3 ota_k3 buffer_overdrive buffer_overdrive
-                        follower_overdrive follower_overdrive vcr_k1 vcr_k1 vcr_k3 vcr_k3 vcr_mean vcr_mean
+                        follower_overdrive follower_overdrive buffer_cross buffer_cross
+                        follower_gate_charge follower_gate_charge vcr_k1 vcr_k1 vcr_k3 vcr_k3 vcr_body vcr_body
+                        bootstrap_fraction bootstrap_fraction bootstrap_tau bootstrap_tau
                         string_bottom string_bottom string_top string_top string_g0 string_g0
                         string_slope string_slope string_knee string_knee string_shift string_shift} {
         set value [dict get $p $key]
-        set signed {vcr_vt dac_bottom ota_k2 ota_k3 vcr_k1 vcr_k3 vcr_mean string_bottom string_shift}
+        set signed {vcr_vt dac_bottom ota_k2 ota_k3 buffer_cross follower_gate_charge vcr_k1 vcr_k3 vcr_body
+                    string_bottom string_shift}
         if {![model::finite $value] || ($name ni $signed && $value < 0)} {
             error "model parameter $name came out as $value"
         }
@@ -404,9 +444,12 @@ puts [format "ota_k3_per_v2 = %.3f" [dict get $p ota_k3]]
 puts [format "buffer_overdrive_v = %.3f" [dict get $p buffer_overdrive]]
 puts [format "follower_overdrive_v = %.3f" [dict get $p follower_overdrive]]
 puts [format "vcr_k1_per_v = %.3f" [dict get $p vcr_k1]]
-puts [format "bootstrap_fraction = %.4f" [dict get $p bootstrap]]
-puts [format "vcr_body_per_v = %.3f" [dict get $p vcr_body]]
-puts [format "vcr_mean_per_v = %.3f" [dict get $p vcr_mean]]
+puts [format "buffer_cross_ua_per_v2 = %.1f" [expr {1e6*[dict get $p buffer_cross]}]]
+puts [format "follower_gate_charge_per_v = %.3f" [dict get $p follower_gate_charge]]
+puts [format "follower_gate_quadrature = %.3f" [dict get $p follower_gate_quadrature]]
+puts [format "bootstrap_fraction = %.4f" [dict get $p bootstrap_fraction]]
+puts [format "bootstrap_corner_mhz = %.3f" [expr {1e-6/(2*acos(-1)*[dict get $p bootstrap_tau])}]]
+puts [format "vcr_body = %.4f" [dict get $p vcr_body]]
 puts [format "dac_tap_error_mv = %.2f" [expr {1e3*$tap_error}]]
 foreach code $codes model $f0_model transistor $f0_transistor {
     puts [format "f0_model_mhz_code%d = %.4f" $code $model]

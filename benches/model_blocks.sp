@@ -28,11 +28,12 @@ vd out_ota vcm 0
 
 * BUFFER WITH Z AND WN HELD
 * The current in vwb is M6's less M5's, so sweeping z gives M6's law and sweeping wn gives M5's.
+* The sine on wn is off until the transient for M5's gate charge.
 bibias_buffer vdd ibias_buffer i=20u*(temper+273.15)/300.15
 xbias_buffer ibias_buffer vcm vb5_buffer vdd 0 bias
 xv_buffer vcm vcm z_buffer wn_buffer ibias_buffer vb5_buffer vdd 0 vdiba
 vzb z_buffer 0 0.9
-vwb wn_buffer 0 0.9
+vwb wn_buffer 0 dc 0.9 sin(0.9 0 5meg 0)
 
 * VCR ABOUT A FIXED CHANNEL MEAN
 * drain and source move apart about vcm with the gate fixed above it, which the bootstrap aims at
@@ -69,5 +70,35 @@ alter vz dc = $z0
 alter vzb dc = $z0
 alter vwb dc = $wn0
 @SWEEPS@
+
+* BUFFER ABOUT REST IN Z AND WN
+* Both moved 50 mV either side, for the part of M6's gain that moves with its drain
+let zcross_low = $z0 - 0.05
+let zcross_high = $z0 + 0.05
+let wncross_low = $wn0 - 0.05
+let wncross_high = $wn0 + 0.05
+dc vzb $&zcross_low $&zcross_high 0.05 vwb $&wncross_low $&wncross_high 0.05
+let n = 0
+while n < length(v(z_buffer))
+  let zn = v(z_buffer)[n] - $z0
+  let wnn = v(wn_buffer)[n] - $wn0
+  let in = i(vwb)[n]
+  echo "crossing = $&zn $&wnn $&in"
+  let n = n + 1
+end
+destroy $curplot
+alter vzb dc = $z0
+alter vwb dc = $wn0
+
+* M5'S GATE AT 5 MHZ
+* wn swings 50 mV with z held, and the gate's harmonics come from the last two periods.
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+alter @vwb[sin] = [ $wn0 0.05 5meg 0 ]
+tran 100p 700n 0 250p
+linearize v(wn_buffer) v(vb5_buffer)
+wrdata model_gate_charge.txt v(wn_buffer) v(vb5_buffer)
+destroy $curplot
 .endc
 .end

@@ -516,3 +516,108 @@ proc model::square_law {x_list y_list} {
     }
     lrange $best 0 1
 }
+
+# BOOTSTRAP
+# The part of the channel's mean that reaches the gate, as a high-pass b j w tau / (1 + j w tau) through
+# the gate feed. r (1 + j w tau) = j w b tau is linear in tau and in b tau, so each ratio gives two rows
+# of least squares, Re r = w tau Im r and Im r = w b tau - w tau Re r.
+proc model::high_pass {frequencies ratios} {
+    if {[llength $frequencies] < 2 || [llength $frequencies] != [llength $ratios]} {
+        error "the bootstrap needs its ratio at two frequencies or more"
+    }
+    set pi [expr {acos(-1)}]
+    # both unknowns in units of 1 / the mean angular frequency, so that the columns are alike in size
+    set unit 0.0
+    foreach f $frequencies {
+        set unit [expr {$unit + 2*$pi*$f/[llength $frequencies]}]
+    }
+    set rows {}
+    foreach f $frequencies ratio $ratios {
+        lassign $ratio re im
+        set w [expr {2*$pi*$f/$unit}]
+        lappend rows [list [expr {$w*$im}] 0.0 $re] [list [expr {-$w*$re}] $w $im]
+    }
+    foreach key {aa ab bb ay by} {
+        set sum($key) 0.0
+    }
+    foreach row $rows {
+        lassign $row a b y
+        set sum(aa) [expr {$sum(aa) + $a*$a}]
+        set sum(ab) [expr {$sum(ab) + $a*$b}]
+        set sum(bb) [expr {$sum(bb) + $b*$b}]
+        set sum(ay) [expr {$sum(ay) + $a*$y}]
+        set sum(by) [expr {$sum(by) + $b*$y}]
+    }
+    set determinant [expr {$sum(aa)*$sum(bb) - $sum(ab)*$sum(ab)}]
+    if {$determinant <= 1e-12*$sum(aa)*$sum(bb)} {
+        error "the ratios do not fix the bootstrap's corner"
+    }
+    set tau [expr {($sum(ay)*$sum(bb) - $sum(by)*$sum(ab))/$determinant}]
+    set product [expr {($sum(aa)*$sum(by) - $sum(ab)*$sum(ay))/$determinant}]
+    if {$tau <= 0 || $product <= 0} {
+        error "the gate does not follow the channel's mean as a high-pass"
+    }
+    dict create fraction [expr {$product/$tau}] tau [expr {$tau/$unit}]
+}
+
+# M5'S GATE CHARGE
+# wn driven by a sine with z held. The gate's fundamental against wn's gives the fraction a and the
+# corner tau of a high-pass a j w tau / (1 + j w tau). A charge Cgs c u^2 on the gate-source capacitance,
+# with u = wn - gate, reaches the gate as a c tau d(u^2)/dt through 1 / (1 + j 2 w tau), so the
+# second harmonic gives c. Its imaginary part, a share of |c|, says how well that form holds.
+proc model::gate_charge {frequency wn gate harmonic} {
+    set ratio [div $gate $wn]
+    lassign $ratio re im
+    if {$re <= 0 || $im <= 0} {
+        error "the gate does not lead wn as a high-pass"
+    }
+    set x [expr {$re/$im}]
+    set fraction [expr {$re + $im/$x}]
+    set w [expr {2*acos(-1)*$frequency}]
+    set tau [expr {$x/$w}]
+    set u [sub $wn $gate]
+    set square [mul {0.5 0} [mul $u $u]]
+    set path [div [list 0 [expr {2*$w*$tau*$fraction}]] [list 1 [expr {2*$x}]]]
+    set charge [div $harmonic [mul $path $square]]
+    dict create fraction $fraction tau $tau charge [lindex $charge 0] \
+        quadrature [expr {abs([lindex $charge 1])/[magnitude $charge]}]
+}
+
+# M6'S GAIN AGAINST ITS DRAIN
+# The mixed difference of the buffer's current at the four corners of a square about rest in z and wn,
+# which no square or cube of either alone reaches. Points are {z wn current}.
+proc model::cross_term {points} {
+    if {[llength $points] < 4} {
+        error "the cross term needs the four corners, not [llength $points] points"
+    }
+    foreach point $points {
+        if {[llength $point] != 3} {
+            error "a point reads '$point', not z, wn and a current"
+        }
+    }
+    set z_list [lmap point $points {lindex $point 0}]
+    set w_list [lmap point $points {lindex $point 1}]
+    set z_low [tcl::mathfunc::min {*}$z_list]
+    set z_high [tcl::mathfunc::max {*}$z_list]
+    set w_low [tcl::mathfunc::min {*}$w_list]
+    set w_high [tcl::mathfunc::max {*}$w_list]
+    set span [expr {($z_high - $z_low)*($w_high - $w_low)}]
+    if {$span <= 0} {
+        error "the points do not span a square in z and wn"
+    }
+    set total 0.0
+    foreach corner [list [list $z_high $w_high 1] [list $z_high $w_low -1] [list $z_low $w_high -1] [list $z_low $w_low 1]] {
+        lassign $corner z w sign
+        set found {}
+        foreach point $points {
+            if {abs([lindex $point 0] - $z) <= 1e-6*($z_high - $z_low) && abs([lindex $point 1] - $w) <= 1e-6*($w_high - $w_low)} {
+                set found $point
+            }
+        }
+        if {$found eq {}} {
+            error "no point at z $z and wn $w"
+        }
+        set total [expr {$total + $sign*[lindex $found 2]}]
+    }
+    expr {$total/$span}
+}

@@ -28,6 +28,30 @@ proc figure_of {path name} {
     lindex $found 1
 }
 
+# The last two periods of 5 MHz in a wrdata file of v(out)
+proc last_periods {path} {
+    set columns [tone::read_columns $path]
+    set stop [lindex [dict get $columns time] end]
+    tone::window [dict get $columns time] [dict get $columns v(out)] [expr {$stop - 400e-9}] $stop
+}
+
+# The second and third harmonics in dB below the fundamental
+proc harmonics_db {times values} {
+    set fundamental [lindex [tone::component $times $values 5e6] 0]
+    if {$fundamental <= 0} {
+        error "no fundamental at 5 MHz"
+    }
+    set pairs {}
+    foreach k {2 3} {
+        set amplitude [lindex [tone::component $times $values [expr {$k*5e6}]] 0]
+        if {$amplitude <= 0} {
+            error "no harmonic $k"
+        }
+        lappend pairs hd${k}_50mv_db [format %.2f [expr {20*log10($amplitude/$fundamental)}]]
+    }
+    return $pairs
+}
+
 proc supply_of {header} {
     set file [open $header r]
     set text [read $file]
@@ -89,6 +113,7 @@ record sweep {
 # DISTORTION AGAINST AMPLITUDE
 # At the code whose f0 the model puts nearest 20 MHz, over the last two periods of 5 MHz
 source [file join $root benches tone.tcl]
+set bits {}
 record distortion {
     if {[llength $f0_by_code] != 64} {
         error "no f0 against code to choose the code from"
@@ -109,12 +134,26 @@ record distortion {
         @AMPLITUDES@ $amplitudes] $bits]]
     set pairs [list code $code]
     foreach amplitude $amplitudes {
-        set columns [tone::read_columns [file join $folder model_thd_$amplitude.txt]]
-        set stop [lindex [dict get $columns time] end]
-        lassign [tone::window [dict get $columns time] [dict get $columns v(out)] [expr {$stop - 400e-9}] $stop] t samples
-        lappend pairs thd_[expr {int(round($amplitude*1000))}]mv_db [format %.2f [tone::thd_db $t $samples 5e6]]
+        set millivolts [expr {int(round($amplitude*1000))}]
+        lassign [last_periods [file join $folder model_thd_$amplitude.txt]] t samples
+        lappend pairs thd_${millivolts}mv_db [format %.2f [tone::thd_db $t $samples 5e6]]
+        if {$millivolts == 50} {
+            lappend pairs {*}[harmonics_db $t $samples]
+        }
     }
     set pairs
+}
+
+# DISTORTION OF THE TRANSISTORS AT THE SAME CODE
+# The extracted core and the DAC at the code of the model's distortion, with the whole bench's 50 mV tone
+record transistors {
+    if {![dict exists $bits @BIT0@]} {
+        error "the model's distortion chose no code"
+    }
+    run model_thd_transistors [template model_thd_transistors.sp [concat [list @HEADER@ $header \
+        @NETLIST@ [file join $characterised cells.spice] @CELLS@ $kit_cells @ROOT@ $root] $bits]]
+    lassign [last_periods [file join $folder model_thd_transistors.txt]] t samples
+    concat [list thd_50mv_db [format %.2f [tone::thd_db $t $samples 5e6]]] [harmonics_db $t $samples]
 }
 
 # CALIBRATION FROM THE FOUR TONE PHASES

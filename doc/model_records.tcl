@@ -130,11 +130,11 @@ proc records::page {folder} {
     puts ""
     puts "Low-pass THD at 5 MHz in dBc, harmonics 2 to 9, at the code whose f0 the model puts nearest"
     puts "20 MHz. The amplitude is the peak of the sine on vin2. The model's large-signal terms are the"
-    puts "OTA's square and cube terms and the square laws of the buffer's M6 and M5, fitted to DC sweeps of"
-    puts "the schematic VDIBA, the vcr's odd expansion about a fixed channel mean, and its conductance's"
-    puts "dependence on that mean through the body effect and the gate bootstrap's shortfall. The note on"
-    puts "the Verilog-A model compares them with the transistor filter, which reads more distortion, so"
-    puts "they show the trend with amplitude, not the product's THD."
+    puts "OTA's square and cube terms, the square laws of the buffer's M6 and M5 with M6's gain moving with"
+    puts "its drain, fitted to DC sweeps of the schematic VDIBA, the charge on M5's gate-source capacitance,"
+    puts "from the schematic buffer at 5 MHz, the vcr's odd expansion about a fixed channel mean, and the"
+    puts "triode law at the gate's drive above that mean, with the body effect and the bootstrap's"
+    puts "high-pass read from the core."
     puts ""
     set rows {}
     set row [list Code]
@@ -150,6 +150,26 @@ proc records::page {folder} {
         lappend rows $row
     }
     puts [table [concat Amplitude $corners] $rows]
+    puts ""
+
+    puts "Distortion against the transistors"
+    puts "----------------------------------"
+    puts ""
+    puts "The transistor filter (the extracted core and the DAC's schematic) at the same code, with the"
+    puts "50 mV tone of the ``whole`` bench from 100 ns to 700 ns, against the model at 50 mV from the"
+    puts "table above. Harmonics in dBc, over the last two periods of 5 MHz in each."
+    puts ""
+    set rows {}
+    foreach corner $corners {
+        set f $figures($corner)
+        set row [list $corner [value $f distortion.code]]
+        foreach name {thd hd2 hd3} {
+            lappend row [value $f distortion.${name}_50mv_db] [value $f transistors.${name}_50mv_db]
+        }
+        lappend rows $row
+    }
+    puts [table {Corner Code {THD, model} {THD, transistors} {HD2, model} {HD2, transistors} {HD3, model} \
+        {HD3, transistors}} $rows]
     puts ""
 
     puts "Calibration from the four tone phases"

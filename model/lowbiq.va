@@ -4,7 +4,7 @@
 module lowbiq(vin1, vin2, vin3, out, vcm, vc, c5, c4, c3, c2, c1, c0, vdd, vss);
 inout vin1, vin2, vin3, out, vcm, vc, c5, c4, c3, c2, c1, c0, vdd, vss;
 electrical vin1, vin2, vin3, out, vcm, vc, c5, c4, c3, c2, c1, c0, vdd, vss;
-electrical z, wn, drive, push, gate_lag;
+electrical z, wn, drive, push, gate_lag, mean_lag;
 
 // FILTER CAPACITORS
 parameter real c_one = 5.0e-12 from (0:inf);
@@ -27,18 +27,25 @@ parameter real buffer_gate_tau = 10e-9 from (0:inf); // M5's gate follows wn abo
 
 // LARGE SIGNAL
 // The OTA as x + k2 x^2 + k3 x^3 of its input within the characterised range and straight beyond it.
-// M6 loses current by the square law as z rises and is off buffer_overdrive above rest, and M5 as wn
-// falls, off follower_overdrive below rest. The vcr's current about a fixed channel mean is
-// g v (1 + k1 |v| + k3 v^2), and g moves by vcr_mean per volt of the channel's mean above vcm, through
-// the body effect and the part of the mean that the bootstrap does not carry to the gate.
+// M6 loses current by the square law as z rises and is off buffer_overdrive above rest, and M5 as its
+// source-gate voltage falls, off follower_overdrive below rest. M6's gain moves with its drain by
+// buffer_cross, and M5's gate-source charge is Cgs (u + follower_gate_charge u^2) of that voltage u.
+// The vcr's current about a fixed channel mean is g v (1 + k1 |v| + k3 v^2), with g the triode law at
+// the gate's drive above the channel's mean. The bootstrap carries bootstrap_fraction of the mean to
+// the gate above the gate feed's corner 1/bootstrap_tau and none of it at DC, and the body effect
+// raises the threshold by vcr_body per volt of the mean.
 parameter real ota_k2 = 0.0;
 parameter real ota_k3 = 0.0;
 parameter real ota_range = 0.25 from (0:inf);
 parameter real buffer_overdrive = 1.0e3 from (0:inf);
 parameter real follower_overdrive = 1.0e3 from (0:inf);
+parameter real buffer_cross = 0.0;
+parameter real follower_gate_charge = 0.0;
 parameter real vcr_k1 = 0.0;
 parameter real vcr_k3 = 0.0;
-parameter real vcr_mean = 0.0;
+parameter real vcr_body = 0.0;
+parameter real bootstrap_fraction = 1.0 from [0:inf);
+parameter real bootstrap_tau = 0.2e-6 from [0:inf);
 
 // TRIODE RESISTOR
 parameter real vcr_slope = 8.0e-3 from (0:inf);
@@ -58,7 +65,8 @@ parameter real string_shift = 0.006;
 parameter real dac_bottom = 0.49;                 // vbot above vcm at this corner
 
 real code, threshold, ratio, g_code, veff, fraction, vbot, vgs, overdrive, g_channel;
-real across, channel_mean, difference, limit, shape, follow, buffer_shape, wn_level, follower_excess;
+real across, channel_mean, shortfall, difference, limit, shape, follow, buffer_shape, wn_level, source_gate;
+real follower_excess;
 
 // EKV's interpolation of the channel conductance at zero drain-source voltage, weak to strong inversion
 analog function real overdrive_of;
@@ -106,13 +114,15 @@ analog begin
     V(vc, vss) <+ vbot + (V(vdd, vss) - vbot)*fraction;
 
     // TRIODE RESISTOR
-    // The bootstrap holds the gate at a fixed drive above the channel, which sits at vcm.
-    vgs = V(vc, vcm);
-    overdrive = overdrive_of(vgs - vcr_vt, vcr_knee);
-    g_channel = vcr_slope*overdrive/(1.0 + vcr_theta*overdrive);
+    // vc is the gate's DC. The gate falls short of the channel's mean by what the bootstrap does not carry.
     across = V(wn, out);
     channel_mean = 0.5*(V(wn, vcm) + V(out, vcm));
-    I(wn, out) <+ g_channel*(1.0 + vcr_mean*channel_mean)*across*(1.0 + vcr_k1*abs(across) + vcr_k3*across*across);
+    I(mean_lag, vss) <+ V(mean_lag, vss) - channel_mean + bootstrap_tau*ddt(V(mean_lag, vss));
+    shortfall = channel_mean - bootstrap_fraction*(channel_mean - V(mean_lag, vss));
+    vgs = V(vc, vcm) - shortfall - vcr_body*channel_mean;
+    overdrive = overdrive_of(vgs - vcr_vt, vcr_knee);
+    g_channel = vcr_slope*overdrive/(1.0 + vcr_theta*overdrive);
+    I(wn, out) <+ g_channel*across*(1.0 + vcr_k1*abs(across) + vcr_k3*across*across);
     I(wn, out) <+ c_bridge*ddt(V(wn, out));
 
     // OTA
@@ -134,19 +144,22 @@ analog begin
     // M6 drives wn from z, and M5 loads it, more weakly above the corner where its gate follows wn.
     // Currents return to vss as in the supplies of the circuit, and vcm only sets the levels, because
     // the vcm pin is a high-impedance reference.
+    // M5's gate sits at (1 - buffer_g_high/buffer_g_low) (wn - gate_lag) about its rest.
     I(push, vss) <+ V(push, vss) - V(z, vcm) + buffer_tau*ddt(V(push, vss));
-    I(gate_lag, vss) <+ V(gate_lag, vss) - V(wn, vcm) + buffer_gate_tau*ddt(V(gate_lag, vss));
+    wn_level = V(wn, vcm);
+    source_gate = (buffer_g_high*wn_level + (buffer_g_low - buffer_g_high)*V(gate_lag, vss))/buffer_g_low;
+    I(gate_lag, vss) <+ V(gate_lag, vss) - wn_level
+        + buffer_gate_tau*ddt(V(gate_lag, vss) + follower_gate_charge*source_gate*source_gate);
     follow = V(push, vss);
     if (follow < buffer_overdrive)
         buffer_shape = follow - follow*follow/(2.0*buffer_overdrive);
     else
         buffer_shape = 0.5*buffer_overdrive;
-    wn_level = V(wn, vcm);
-    if (wn_level > -follower_overdrive)
-        follower_excess = wn_level*wn_level/(2.0*follower_overdrive);
+    if (source_gate > -follower_overdrive)
+        follower_excess = source_gate*source_gate/(2.0*follower_overdrive);
     else
-        follower_excess = -0.5*follower_overdrive - wn_level;
-    I(wn, vss) <+ buffer_gm*buffer_shape + buffer_g_low*follower_excess;
+        follower_excess = -0.5*follower_overdrive - source_gate;
+    I(wn, vss) <+ buffer_gm*buffer_shape + buffer_g_low*follower_excess - buffer_cross*follow*wn_level;
     I(wn, vss) <+ buffer_g_high*V(wn, vcm) + (buffer_g_low - buffer_g_high)*V(gate_lag, vss);
     I(wn, vss) <+ c_wn*ddt(V(wn, vss));
 

@@ -252,6 +252,88 @@ test shape-flat {a sweep that does not move fails} -body {
     model::compression {0 0 0 0 0 0} {1 2 3 4 5 6}
 } -returnCodes error -result {the sweep does not move}
 
+# BOOTSTRAP
+proc bootstrap_ratios {fraction tau frequencies} {
+    lmap f $frequencies {
+        set x [expr {2*acos(-1)*$f*$tau}]
+        model::div [list 0 [expr {$fraction*$x}]] [list 1 $x]
+    }
+}
+
+test bootstrap-known {97% above a 0.83 MHz corner comes back, not the corner's double or half} -body {
+    set frequencies {0.5e6 1e6 2e6 5e6 10e6 20e6 30e6}
+    set found [model::high_pass $frequencies [bootstrap_ratios 0.97 192e-9 $frequencies]]
+    list [near [dict get $found fraction] 0.97 1e-9] [near [dict get $found tau] 192e-9 1e-9]
+} -result {1 1}
+
+test bootstrap-low-pass {a gate that lags the channel's mean is no bootstrap and fails} -body {
+    set ratios [lmap f {1e6 5e6 10e6} {model::div {0.97 0} [list 1 [expr {2*$pi*$f*192e-9}]]}]
+    model::high_pass {1e6 5e6 10e6} $ratios
+} -returnCodes error -match glob -result {*not follow*}
+
+test bootstrap-short {one frequency does not fix the corner} -body {
+    model::high_pass {5e6} [bootstrap_ratios 0.97 192e-9 {5e6}]
+} -returnCodes error -match glob -result {*two frequencies*}
+
+# M5'S GATE CHARGE
+# The gate as the model has it: a high-pass of wn, and the charge's second harmonic through the gate's node
+proc gate_harmonics {fraction tau charge wn} {
+    set w [expr {2*acos(-1)*5e6}]
+    set x [expr {$w*$tau}]
+    set gate [model::mul $wn [model::div [list 0 [expr {$fraction*$x}]] [list 1 $x]]]
+    set u [model::sub $wn $gate]
+    set path [model::div [list 0 [expr {2*$w*$tau*$fraction*$charge}]] [list 1 [expr {2*$x}]]]
+    list $gate [model::mul $path [model::mul {0.5 0} [model::mul $u $u]]]
+}
+
+test gate-charge-known {a charge square term of 1.04 per volt at 15% and 8.7 ns comes back} -body {
+    set wn {0 -0.05}
+    lassign [gate_harmonics 0.15 8.7e-9 1.04 $wn] gate harmonic
+    set found [model::gate_charge 5e6 $wn $gate $harmonic]
+    list [near [dict get $found fraction] 0.15 1e-9] [near [dict get $found tau] 8.7e-9 1e-9] \
+        [near [dict get $found charge] 1.04 1e-9] [expr {[dict get $found quadrature] < 1e-9}]
+} -result {1 1 1 1}
+
+test gate-charge-sign {a charge that shrinks with the source-gate voltage reads negative} -body {
+    set wn {0.03 0.04}
+    lassign [gate_harmonics 0.15 8.7e-9 -2.0 $wn] gate harmonic
+    format %.4f [dict get [model::gate_charge 5e6 $wn $gate $harmonic] charge]
+} -result -2.0000
+
+test gate-charge-quadrature {a harmonic turned a quarter period off the charge's form is flagged} -body {
+    set wn {0 -0.05}
+    lassign [gate_harmonics 0.15 8.7e-9 1.04 $wn] gate harmonic
+    format %.3f [dict get [model::gate_charge 5e6 $wn $gate [model::mul $harmonic {0 1}]] quadrature]
+} -result 1.000
+
+test gate-charge-held {a gate that does not follow wn fails} -body {
+    model::gate_charge 5e6 {0 -0.05} {0 0} {1e-6 0}
+} -returnCodes error -match glob -result {*does not lead*}
+
+# M6'S GAIN AGAINST ITS DRAIN
+proc buffer_points {cross} {
+    set points {}
+    foreach z {-0.05 0 0.05} {
+        foreach w {-0.05 0 0.05} {
+            lappend points [list $z $w [expr {-2.3e-3*$z - 2.5e-3*$w + 5.4e-3*$z*$z - 5.9e-3*$w*$w \
+                + $cross*$z*$w - 1.6e-3*$z*$z*$z - 5e-4*$z*$z*$w + 6e-5*$z*$w*$w}]]
+        }
+    }
+    return $points
+}
+
+test cross-known {506 uA/V^2 comes back from among square and cube terms, with its sign} -body {
+    list [format %.4e [model::cross_term [buffer_points 5.06e-4]]] [format %.4e [model::cross_term [lreverse [buffer_points -5.06e-4]]]]
+} -result {5.0600e-04 -5.0600e-04}
+
+test cross-corner-missing {a grid without one of its corners fails} -body {
+    model::cross_term [lrange [buffer_points 5.06e-4] 0 end-1]
+} -returnCodes error -match glob -result {no point at*}
+
+test cross-garbled {a point without its current fails} -body {
+    model::cross_term {{0 0 1e-3} {0.05 0.05} {0.05 0 1e-3} {0 0.05 1e-3}}
+} -returnCodes error -match glob -result {*not z, wn and a current}
+
 # F0 ERROR
 test error-worst-first {the worst code is found when it comes first} -body {
     format %.3f [model::worst_error_pct {10.5 20.0 30.0} {10.0 20.1 30.0}]

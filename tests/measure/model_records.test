@@ -59,6 +59,38 @@ test supply-of-missing {a header without vdd fails} -body {
     supply_of [makeFile "* tt\n.temp 27\n" header_b.spice]
 } -returnCodes error -match glob -result {*gives no vdd}
 
+# HARMONICS
+# Times printed to eight digits as wrdata prints them, so that the window holds whole periods
+proc tone_file {name second third} {
+    set lines [list "time v(out)"]
+    for {set i 0} {$i <= 2800} {incr i} {
+        set t [format %.8e [expr {$i*0.25e-9}]]
+        set w [expr {2*acos(-1)*5e6*$t}]
+        lappend lines "$t [expr {0.9 + 0.05*sin($w) + $second*cos(2*$w) + $third*sin(3*$w + 0.3)}]"
+    }
+    makeFile [join $lines \n] $name
+}
+
+test harmonics-known {0.5 mV and 0.05 mV on 50 mV read -40 and -60 dBc, in their own order} -body {
+    lassign [last_periods [tone_file tone_a.txt 0.5e-3 0.05e-3]] t samples
+    set first [harmonics_db $t $samples]
+    lassign [last_periods [tone_file tone_b.txt 0.05e-3 0.5e-3]] t samples
+    list $first [harmonics_db $t $samples]
+} -result {{hd2_50mv_db -40.00 hd3_50mv_db -60.00} {hd2_50mv_db -60.00 hd3_50mv_db -40.00}}
+
+test harmonics-window {the window is the last two periods of 5 MHz} -body {
+    lassign [last_periods [tone_file tone_c.txt 0 0]] t samples
+    list [format %.1f [expr {1e9*([lindex $t end] - [lindex $t 0])}]] [format %.1f [expr {1e9*[lindex $t 0]}]]
+} -result {400.0 300.0}
+
+test harmonics-garbled {a tone file with a broken row fails} -body {
+    last_periods [makeFile "time v(out)\n0 0.9\n1e-9 0.91 0.2\n" tone_d.txt]
+} -returnCodes error -match glob -result {*line 3 has 3 fields*}
+
+test harmonics-silent {a flat output has no fundamental, which fails} -body {
+    harmonics_db {0 1e-7 2e-7 3e-7 4e-7} {0 0 0 0 0}
+} -returnCodes error -result {no fundamental at 5 MHz}
+
 # PAGE
 test page-counts-failures {the page lists each failure, and its script then exits with an error} -body {
     set folder [corner_folder tt "distortion failed: no f0 against code\n"]
