@@ -28,6 +28,17 @@ proc figure_of {path name} {
     lindex $found 1
 }
 
+# A model card with some of its values replaced, each of which it must hold
+proc card_with {text changes} {
+    foreach {name value} $changes {
+        set pattern "(?m)^\\+ $name=\\S+$"
+        if {[regsub -all $pattern $text "+ $name=$value" text] != 1} {
+            error "the card does not hold $name once"
+        }
+    }
+    return $text
+}
+
 # The last two periods of 5 MHz in a wrdata file of v(out)
 proc last_periods {path} {
     set columns [tone::read_columns $path]
@@ -140,6 +151,39 @@ record distortion {
         if {$millivolts == 50} {
             lappend pairs {*}[harmonics_db $t $samples]
         }
+    }
+    set pairs
+}
+
+# DISTORTION WITH EACH TERM REMOVED
+# At the same code and 50 mV, on copies of the card. The bootstrap as a fixed fraction is the gate feed
+# without its corner, as the model had it before the high-pass.
+set removals {
+    ota {ota_k2 0 ota_k3 0}
+    buffer_square_laws {buffer_overdrive 1000 follower_overdrive 1000}
+    buffer_cross {buffer_cross 0}
+    follower_gate_charge {follower_gate_charge 0}
+    vcr_expansion {vcr_k1 0 vcr_k3 0}
+    vcr_body {vcr_body 0}
+    bootstrap_corner {bootstrap_tau 1}
+}
+record terms {
+    if {![dict exists $bits @BIT0@]} {
+        error "the model's distortion chose no code"
+    }
+    set file [open $card r]
+    set text [read $file]
+    close $file
+    set pairs {}
+    foreach {term changes} $removals {
+        set copy [file join $folder lowbiq_model_without_$term.card]
+        set file [open $copy w]
+        puts -nonewline $file [card_with $text $changes]
+        close $file
+        run model_thd_without_$term [template model_thd.sp [concat [list @HEADER@ $header @CARD@ $copy \
+            @OSDI@ $osdi @AMPLITUDES@ 0.05] $bits]]
+        lassign [last_periods [file join $folder model_thd_0.05.txt]] t samples
+        lappend pairs without_${term}_thd_50mv_db [format %.2f [tone::thd_db $t $samples 5e6]]
     }
     set pairs
 }

@@ -171,6 +171,28 @@ proc records::page {folder} {
     puts [table {Corner Code {THD, model} {THD, transistors} {HD2, model} {HD2, transistors} {HD3, model} \
         {HD3, transistors}} $rows]
     puts ""
+    puts "The model's THD at 50 mV and the same code with one term removed at a time, on copies of the"
+    puts "card. The terms' second harmonics add as phasors and partly cancel, so a term's removal can lower"
+    puts "the THD as well as raise it. Without the bootstrap's corner, the gate follows a fixed fraction of"
+    puts "the channel's mean at every frequency."
+    puts ""
+    set rows {}
+    foreach {term label} {ota {OTA square and cube} buffer_square_laws {M6's and M5's square laws}
+                          buffer_cross {M6's drain term} follower_gate_charge {M5's gate charge}
+                          vcr_expansion {vcr's odd expansion} vcr_body {vcr's body effect}
+                          bootstrap_corner {bootstrap's corner}} {
+        set row [list $label]
+        foreach corner $corners {
+            lappend row [value $figures($corner) terms.without_${term}_thd_50mv_db]
+        }
+        lappend rows $row
+    }
+    set row [list {none (the model)}]
+    foreach corner $corners {
+        lappend row [value $figures($corner) distortion.thd_50mv_db]
+    }
+    puts [table [concat {{Term removed}} $corners] [concat [list $row] $rows]]
+    puts ""
 
     puts "Calibration from the four tone phases"
     puts "-------------------------------------"

@@ -59,6 +59,19 @@ test supply-of-missing {a header without vdd fails} -body {
     supply_of [makeFile "* tt\n.temp 27\n" header_b.spice]
 } -returnCodes error -match glob -result {*gives no vdd}
 
+# CARD COPIES
+test card-with-known {named values are replaced and the others kept} -body {
+    card_with ".model lowbiq_model lowbiq\n+ vcr_k1=0.79\n+ vcr_k3=0.58\n+ buffer_cross=0.0005\n" {vcr_k3 0 buffer_cross 0}
+} -result ".model lowbiq_model lowbiq\n+ vcr_k1=0.79\n+ vcr_k3=0\n+ buffer_cross=0\n"
+
+test card-with-missing {a value the card does not hold fails rather than leaving the term in} -body {
+    card_with ".model lowbiq_model lowbiq\n+ vcr_k1=0.79\n" {vcr_mean 0}
+} -returnCodes error -result {the card does not hold vcr_mean once}
+
+test card-with-prefix {a name that is the start of another is not taken for it} -body {
+    card_with ".model lowbiq_model lowbiq\n+ buffer_overdrive=0.2\n+ buffer_overdrive_high=0.3\n" {buffer_overdrive 1000}
+} -result ".model lowbiq_model lowbiq\n+ buffer_overdrive=1000\n+ buffer_overdrive_high=0.3\n"
+
 # HARMONICS
 # Times printed to eight digits as wrdata prints them, so that the window holds whole periods
 proc tone_file {name second third} {
