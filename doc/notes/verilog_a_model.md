@@ -19,17 +19,17 @@ The equations follow the circuit node by node.
 
 - OTA: a current gm (out - vin2) into `z`, through one pole `gm_tau`.
 - `z`: C2 to vin3, `c_z` to ground and the output conductance `g_z`.
-- Inverting buffer: M6 sinks `buffer_gm` times `z` (one pole `buffer_tau`) from `wn`. M5 loads `wn` with `buffer_g_low` at low frequency, falling to `buffer_g_high` above `1/buffer_gate_tau` as its gate follows `wn` through its gate-source capacitance, and `c_wn` loads it too. The buffer's gain is `buffer_gm/buffer_g_low` and its output resistance `1/buffer_g_low`.
-- vcr: a conductance between `wn` and `out`, set by `vc - vcm`, with the bootstrap capacitors' bridge `c_bridge` across it. The law is EKV's interpolation at zero drain-source voltage, g = slope u / (1 + theta u) with u = knee ln(1 + e^x) / (1 + e^-x) and x = (vgs - vt) / knee.
+- Inverting buffer: M6 sinks `buffer_gm` times `z` (one pole `buffer_tau`) from `wn`. M5 loads `wn` with `buffer_g_low` at low frequency, falling to `buffer_g_high` above `1/buffer_gate_tau` as its gate follows `wn` through its gate-source capacitance, and `c_wn` loads it too. The gate's part of `wn` is (1 - `buffer_g_high/buffer_g_low`) times the high-pass of `wn`. The buffer's gain is `buffer_gm/buffer_g_low` and its output resistance `1/buffer_g_low`.
+- vcr: a conductance between `wn` and `out`, set by the gate's drive above the channel's mean, with the bootstrap capacitors' bridge `c_bridge` across it. `vc` is the gate's DC, and the bootstrap adds `bootstrap_fraction` of the channel's mean above the gate feed's corner `1/bootstrap_tau` and none of it at DC. The law is EKV's interpolation at zero drain-source voltage, g = slope u / (1 + theta u) with u = knee ln(1 + e^x) / (1 + e^-x) and x = (vgs - vt) / knee.
 - `out`: C1 to vin1, the OTA's input capacitance `c_in` to vin2, and `c_out` to ground. The bench's 0.2 pF load is not part of the model.
 - DAC: the taps are the equations of the geometric string that `cells/tune_dac.tcl` sized, geometric in the conductance of its own tt law between the bottom replica's overdrive and vdd's. Tap k sits at vbot + (vdd - vbot) times its fraction of that overdrive span, and vbot is `dac_bottom` above vcm. The bench reads the string's constants from the generator, so a new string reaches the model.
-- Large signal: the OTA's current is gm (x + `ota_k2` x^2 + `ota_k3` x^3) within 0.25 V of its input and straight beyond. M6 loses current by the square law as `z` rises and is off `buffer_overdrive` above rest, and M5 likewise as `wn` falls, off `follower_overdrive` below rest. The vcr's current about a fixed channel mean is g v (1 + `vcr_k1` |v| + `vcr_k3` v^2), and g moves by `vcr_mean` per volt of the channel's mean above vcm. The small-signal f0 does not depend on any of them.
+- Large signal: the OTA's current is gm (x + `ota_k2` x^2 + `ota_k3` x^3) within 0.25 V of its input and straight beyond. M6 loses current by the square law as `z` rises and is off `buffer_overdrive` above rest, and M5 likewise as its source-gate voltage u falls, off `follower_overdrive` below rest. M6's gain moves with its drain, a current `buffer_cross` z wn. The charge on M5's gate-source capacitance is Cgs (u + `follower_gate_charge` u^2), so its gate carries a second harmonic of `wn`. The vcr's current about a fixed channel mean is g v (1 + `vcr_k1` |v| + `vcr_k3` v^2), with g the triode law at the gate's drive above that mean, and the body effect raises the threshold by `vcr_body` per volt of the mean. The small-signal f0 does not depend on any of them.
 
 OpenVAF takes no array parameters, so the taps are equations and not a table. The model is continuous-time, and the calibration logic stays in the controller.
 
 ## Characterisation
 
-`benches/model.tcl` writes its decks into the run's folder, each including the corner's header and netlist, and runs them with ngspice. Everything comes from the extracted core and the DAC's schematic at that corner. Nothing is fitted to the filter's f0.
+`benches/model.tcl` writes its decks into the run's folder, each including the corner's header and netlist, and runs them with ngspice. Everything comes from the extracted core and the DAC's schematic at that corner. Nothing is fitted to the filter's f0 or to its distortion.
 
 | Parameter | From |
 |---|---|
@@ -41,14 +41,17 @@ OpenVAF takes no array parameters, so the taps are equations and not a table. Th
 | `dac_bottom`, taps | the DAC's operating point |
 | `ota_k2`, `ota_k3` | the schematic VDIBA with `z` held at its operating point, `out` swept 0.25 V either side of vin2 |
 | `buffer_overdrive`, `follower_overdrive` | the same cell with `z` and `wn` held, each swept in turn. The current in the source on `wn` is M6's less M5's |
+| `buffer_cross` | the same cell with `z` and `wn` held 50 mV either side of rest together, the mixed difference of the current at the four corners |
+| `follower_gate_charge` | the same cell with `z` held and a 50 mV sine at 5 MHz on `wn`. The gate's fundamental gives its own high-pass, and its second harmonic the square term |
 | `vcr_k1`, `vcr_k3` | a copy of the vcr at code 32's gate voltage, drain and source moved 0.15 V apart either side of vcm |
-| `vcr_mean` | a second copy with 10 mV across it, its channel moved 0.1 V either side of vcm with the gate at a fixed drive above it (the body effect), plus the law's slope times the part of the channel's mean that does not reach `vc` in the core's vin2 runs (0.958 to 0.971 reaches it) |
+| `vcr_body` | a second copy with 10 mV across it, its channel moved 0.1 V either side of vcm with the gate at a fixed drive above it, the conductance's slope divided by the law's slope at that drive |
+| `bootstrap_fraction`, `bootstrap_tau` | `vc` against the channel's mean in the core's vin2 runs at 0.5, 1, 2 and 5 MHz and at the three identification frequencies, fitted as a one-pole high-pass |
 
-The large-signal sweeps use the schematic cells, because the extraction adds only capacitance and they are DC. The vcr's copy is 16 um wide whatever the core holds, and only its shape is used.
+The large-signal sweeps use the schematic cells, because the extraction adds only capacitance and they are DC. The gate charge's transient uses the schematic buffer too, and takes the corner of M5's gate from its own fundamental, so that only the charge's square term passes to the model. The vcr's copy is 16 um wide whatever the core holds, and only its shape is used.
 
 ## Results
 
-From the model bench's runs in `make model-records` (`signoff sim signoff/lowbiq.toml model --corner C`). One run at tt took 40 s of wall time on an idle machine. The f0 error is the worst over codes 0, 16, 32, 48 and 63.
+From the model bench's runs in `make model-records` (`signoff sim signoff/lowbiq.toml model --corner C`). One run at tt took 42 s of wall time on an idle machine, and all six corners two at a time took 2 min 6 s (`signoff sim signoff/lowbiq.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold -j 2`). The f0 error is the worst over codes 0, 16, 32, 48 and 63, and the distortion terms below left it unchanged at every corner.
 
 | Corner | f0 error | gm | Cz | R_MOS at code 32 | buffer output resistance | f0 at code 32, model | f0 at code 32, transistors |
 |---|---|---|---|---|---|---|---|
@@ -63,6 +66,17 @@ The model's taps are within 0.8 mV of the DAC's at every code and corner (`dac_t
 
 The large-signal figures vary over corners. `ota_k3` runs from -1.7/V^2 at ss_hot to 5.2/V^2 at ff_cold, the two overdrives of the buffer agree within 1% at each corner (0.155 V at ss_cold to 0.288 V at ff_hot), and `vcr_k1` runs from 0.38/V at ff_cold to 1.17/V at ss_hot.
 
+| Corner | bootstrap corner | bootstrap fraction | `vcr_body` | `buffer_cross` | `follower_gate_charge` |
+|---|---|---|---|---|---|
+| tt | 0.826 MHz | 0.973 | 0.175 | 506 uA/V^2 | 1.04/V |
+| ss_cold | 0.641 MHz | 0.969 | 0.177 | 664 uA/V^2 | 1.92/V |
+| ss_hot | 0.617 MHz | 0.973 | 0.177 | 442 uA/V^2 | 0.76/V |
+| ff_cold | 1.055 MHz | 0.967 | 0.172 | 630 uA/V^2 | 1.65/V |
+| ff_hot | 1.047 MHz | 0.973 | 0.174 | 413 uA/V^2 | 0.60/V |
+| ss_low_rc_cold | 1.055 MHz | 0.963 | 0.177 | 664 uA/V^2 | 1.92/V |
+
+These are the figures `bootstrap_corner_mhz`, `bootstrap_fraction`, `vcr_body`, `buffer_cross_ua_per_v2` and `follower_gate_charge_per_v` of the same runs. The gate's second harmonic fits the charge's form within 6% at every corner (`follower_gate_quadrature`, the share of the fitted term that is out of its phase).
+
 The buffer's output resistance is about 400 Ohm, twice the plan's 200 Ohm, so it is a third of the loop resistance at code 32 and more at code 63. Its gain at low frequency is 0.92, and it rises to about 1.0 at 20 MHz as M5's gate follows `wn`. A model with the plan's ideal buffer would not come near 1%.
 
 ## Planted fault
@@ -76,21 +90,45 @@ The circuit fault `vcr_narrow` draws and netlists the vcr 14 um wide, as the fir
 
 ## Records
 
-`make model-records` runs the model bench and the comparator's bench at each corner, then f0 against every code, the low-pass THD at 5 MHz from 10 to 200 mV, and the calibration from the four tone phases on the model, and writes the page Model records. The last run took 5 min 50 s, two corners at a time, and every step finished.
+`make model-records` runs the model bench and the comparator's bench at each corner, then f0 against every code, the low-pass THD at 5 MHz from 10 to 200 mV, the transistor filter's THD at the same code and 50 mV, the model's THD with each large-signal term removed, and the calibration from the four tone phases on the model, and writes the page Model records. The last run took 5 min 36 s, two corners at a time, and every step finished.
 
-- The calibration found the same code from all four phases at every corner, with `cal_err` low and 1.920 us from reset release. The model's f0 at that code is 20.09 to 21.84 MHz. The controller adds two codes for the comparator's aperture and for the charge that `vc` carries during the trials, and the model's `vc` carries no charge, so we expect it to land high, but we have not separated the causes.
-- The model reads less distortion than the transistors. The transistor figures below are `whole.thd_db` from the clean run of every row that `signoff run signoff/lowbiq.toml --only faults` made, at 50 mV and the calibrated code.
+- The calibration found the same code from all four phases at every corner, with `cal_err` low and 1.920 us from reset release. The model's f0 at that code is 20.41 to 21.52 MHz. The controller adds two codes for the comparator's aperture and for the charge that `vc` carries during the trials, and the model's `vc` carries no charge, so we expect it to land high, but we have not separated the causes. With the distortion terms below the codes found moved by one or two at five corners (code 33 at tt, where it was 32). We take that to be the channel's even harmonic at the decision edges, which the model now carries more fully, but we have not checked it.
+- The model's THD now follows the transistors'. The transistor figures below are `whole.thd_db` from the last fresh-clone CI (`signoff run signoff/lowbiq.toml`), at 50 mV and the code the controller found there, and the model's are at the code whose model f0 is nearest 20 MHz. The two codes can differ by one. `signoff sim signoff/lowbiq.toml whole --corner C --samples 0` found 30 at tt and 13 at ff_cold, where the model takes 31 and 13.
 
-| Corner | THD at 50 mV, model | THD at 50 mV, transistors |
-|---|---|---|
-| tt | -50.3 dBc | -44.6 dBc |
-| ss_cold | -45.7 dBc | -40.5 dBc |
-| ss_hot | -51.7 dBc | -47.2 dBc |
-| ff_cold | -48.4 dBc | -37.9 dBc |
-| ff_hot | -50.7 dBc | -42.9 dBc |
-| ss_low_rc_cold | -45.4 dBc | -40.9 dBc |
+| Corner | THD at 50 mV, model | THD at 50 mV, transistors (`whole.thd_db`) | model before the distortion terms |
+|---|---|---|---|
+| tt | -44.99 dBc | -44.6 dBc | -50.3 dBc |
+| ss_cold | -43.19 dBc | -40.5 dBc | -45.7 dBc |
+| ss_hot | -49.21 dBc | -47.2 dBc | -51.7 dBc |
+| ff_cold | -38.08 dBc | -37.9 dBc | -48.4 dBc |
+| ff_hot | -41.77 dBc | -42.9 dBc | -50.7 dBc |
+| ss_low_rc_cold | -41.07 dBc | -40.9 dBc | -45.4 dBc |
 
-The large-signal terms come from DC sweeps, and the buffer's output admittance and the bootstrap's phase at 5 MHz are linear in the model. We have not found which missing term accounts for the 4.5 to 10.5 dB, so the distortion record shows the trend with amplitude and not the product's THD.
+At the same code, the page's comparison with the transistor filter (the extracted core and the DAC's schematic, with the `whole` bench's tone) gives the model within 0.3 dB at tt and 0.2 dB at ff_cold, 1.2 dB above the transistors at ff_hot and 0.9 dB below at ss_low_rc_cold. At the slow corners the model still reads less, by 2.9 dB at ss_cold and 2.1 dB at ss_hot.
+
+## Distortion
+
+The second harmonic sets the THD at 50 mV at every corner. The model's third harmonic is 1.4 to 3.2 dB below the transistors', and lies 7 to 17 dB below the second. To find which term was missing we ran the transistor filter as `benches/model_thd_transistors.sp` holds it, at the codes the `whole` bench's calibration found (30 at tt, 13 at ff_cold), and the model at the same codes. From the harmonics of `out`, `z` and `wn` at 10 MHz, the model's linear node equations give the current that each block adds at the second harmonic beyond its linear part: the OTA into `z`, the buffer into `wn`, and the vcr from `wn` to `out`. The split was made with a short script that was not kept. Phases are against twice the fundamental's at `out`.
+
+| Run | THD | OTA | buffer | vcr |
+|---|---|---|---|---|
+| tt, transistors | -44.63 dBc | 0.03 uA | 1.40 uA at 103 degrees | 0.67 uA at -119 degrees |
+| tt, model before | -49.79 dBc | 0.01 uA | 0.89 uA at 57 degrees | 0.46 uA at -85 degrees |
+| tt, model now | -44.19 dBc | 0.02 uA | 1.31 uA at 103 degrees | 0.68 uA at -118 degrees |
+| ff_cold, transistors | -37.91 dBc | 0.03 uA | 1.75 uA at 105 degrees | 0.97 uA at -122 degrees |
+| ff_cold, model before | -48.43 dBc | 0.01 uA | 1.21 uA at 54 degrees | 0.38 uA at -84 degrees |
+| ff_cold, model now | -37.90 dBc | 0.03 uA | 1.69 uA at 104 degrees | 0.98 uA at -121 degrees |
+
+The OTA's class AB pair adds little at 5 MHz at either corner. The vcr and the buffer each fell short, in size and in phase, and their currents partly cancel at `out`, so a small error in either moves the THD by several dB. We found four causes.
+
+- The bootstrap's phase. At 5 MHz the tone passes `wn` and `out` nearly in phase, so the channel carries about 50 mV of mean and 10 mV across it, and the vcr's even harmonic is the conductance's change with the mean. The gate feed's 200 kOhm puts the bootstrap's corner at 0.62 to 1.06 MHz, and at 5 MHz `vc` follows the mean by 0.957 at a lead of 9.5 degrees at tt (an AC run of the deck of `benches/model_filter.sp` at code 30, probing `vc`, `out` and `wn`), where the model had 0.970 with no phase. The shortfall that the channel sees is then 0.17 of the mean, not 0.03. The model now carries the mean through the corner to the gate.
+- The drive at the code in use. The shortfall and the body effect were slopes of the conductance at code 32's gate voltage. At ff_cold the code is 13, whose drive is smaller and whose conductance moves more per volt. The model now evaluates the triode law at the gate's drive above the mean, with the body effect as a shift of the threshold. With the bootstrap's corner alone, the vcr's current at ff_cold was 0.59 uA against the transistors' 0.94 uA over the same window.
+- M6's drain. The buffer's even harmonic is the small difference of M6's square law in `z` and M5's in `wn`, about 7 uA each at 50 mV. M6's gain moves with its drain voltage, a term in z wn of about 0.5 mA/V^2 that the sweeps of `z` and `wn` one at a time do not see.
+- M5's gate. At 5 MHz M5's gate follows `wn` by 4% at a lead of 75 degrees, which the output admittance's high-pass already holds. The square law acts on the source-gate voltage, so it now takes the gate's share off `wn`. The gate also carries a second harmonic of its own, 0.10 mV at tt with `wn` a pure 50 mV sine, from the gate-source capacitance growing with the source-gate voltage.
+
+The page's table of removed terms shows the size of each at every corner. Without the bootstrap's corner the model reads 9 to 10 dB less THD at tt, at the fast corners and at ss_low_rc_cold, and without M6's drain term 3 to 5 dB less there. At ss_cold and ss_hot the terms nearly cancel, and removing any one of them moves the THD by 3.6 dB or less.
+
+At ss_cold the buffer's current still falls about 12% short in the model, while the vcr's is within 4%. M5's gate rests near 70 mV there, below the 0.1 V down to which the bias cell's sink is meant to stay in saturation, and we have not checked how the gate's node behaves at 10 MHz there. That is where we would look next for the 2 to 3 dB left at the slow corners.
 
 ## Loading the model
 
