@@ -173,10 +173,12 @@ proc large_signal {p} {
     lassign [model::compression {*}$sweep(ota)] slope k2 k3
     dict set p ota_k2 $k2
     dict set p ota_k3 $k3
-    # M6 loses current as z rises and M5 as wn falls, so both sweeps run toward turning off
-    lassign [model::square_law {*}$sweep(pushing)] slope overdrive
+    # M6 loses current as z rises and M5 as wn falls, so both sweeps run toward turning off. The square
+    # laws are fitted within 50 mV of rest, where the 50 mV tone works them, because both devices curve
+    # more there than the square law through the whole sweep has it.
+    lassign [model::square_law {*}[model::central {*}$sweep(pushing) 0.05]] slope overdrive
     dict set p buffer_overdrive $overdrive
-    lassign [model::square_law {*}$sweep(following)] slope overdrive
+    lassign [model::square_law {*}[model::central {*}$sweep(following) 0.05]] slope overdrive
     dict set p follower_overdrive $overdrive
     dict set p buffer_cross [model::cross_term [dict get $figures crossing]]
 

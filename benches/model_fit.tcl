@@ -470,6 +470,19 @@ proc model::expansion {x_list y_list} {
     list [expr {$a1/$widest}] [expr {$a2/$a1/$widest}] [expr {$a3/$a1/$widest/$widest}]
 }
 
+# The points of a sweep within a limit of its centre at zero, with a margin for the sweep's rounding
+proc model::central {x_list y_list limit} {
+    set x_kept {}
+    set y_kept {}
+    foreach x $x_list y $y_list {
+        if {abs($x) <= $limit*(1 + 1e-6)} {
+            lappend x_kept $x
+            lappend y_kept $y
+        }
+    }
+    list $x_kept $y_kept
+}
+
 # A class-A stage whose device starts at overdrive v and turns off as x rises:
 # y = y0 + a h(x), h = x - x^2 / (2 v) below v and v / 2 above, the square law's loss of current.
 # a comes from least squares for each v, and v from a search that narrows around the best.

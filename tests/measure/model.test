@@ -248,6 +248,22 @@ test square-law-linear {a straight line reads as an overdrive far beyond the swe
     list [near $a 2.0 1e-2] [expr {$v > 5}]
 } -result {1 1}
 
+test central-kept {points within 50 mV of rest are kept in order, those beyond dropped} -body {
+    model::central {-0.1 -0.05 -0.02 0 0.0500000001 0.07} {1 2 3 4 5 6} 0.05
+} -result {{-0.05 -0.02 0 0.0500000001} {2 3 4 5}}
+
+test central-square-law {the curvature at rest sets the overdrive, not the sweep's far ends} -body {
+    set x_list {}
+    set y_list {}
+    for {set i -25} {$i <= 25} {incr i} {
+        set x [expr {$i*0.01}]
+        lappend x_list $x
+        lappend y_list [expr {0.9 - 2e-3*($x - $x*$x/(2*0.14) - 0.5*$x*$x*$x*$x)}]
+    }
+    lassign [model::square_law {*}[model::central $x_list $y_list 0.05]] a v
+    list [near $a -2e-3 1e-2] [near $v 0.14 2e-2]
+} -result {1 1}
+
 test shape-flat {a sweep that does not move fails} -body {
     model::compression {0 0 0 0 0 0} {1 2 3 4 5 6}
 } -returnCodes error -result {the sweep does not move}
