@@ -40,7 +40,7 @@ OpenVAF takes no array parameters, so the taps are equations and not a table. Th
 | vcr law | a 1 kHz current into `out` while the gate source steps from 20 mV below vbot to vdd. The loop holds `out`, so the current crosses the vcr alone, with its body on vcm and its channel at vcm |
 | `dac_bottom`, taps | the DAC's operating point |
 | `ota_k2`, `ota_k3` | the schematic VDIBA with `z` held at its operating point, `out` swept 0.25 V either side of vin2 |
-| `buffer_overdrive`, `follower_overdrive` | the same cell with `z` and `wn` held, each swept in turn. The current in the source on `wn` is M6's less M5's |
+| `buffer_overdrive`, `follower_overdrive` | the same cell with `z` and `wn` held, each swept in turn. The current in the source on `wn` is M6's less M5's, and the square law is fitted within 50 mV of rest |
 | `buffer_cross` | the same cell with `z` and `wn` held 50 mV either side of rest together, the mixed difference of the current at the four corners |
 | `follower_gate_charge` | the same cell with `z` held and a 50 mV sine at 5 MHz on `wn`. The gate's fundamental gives its own high-pass, and its second harmonic the square term |
 | `vcr_k1`, `vcr_k3` | a copy of the vcr at code 32's gate voltage, drain and source moved 0.15 V apart either side of vcm |
@@ -51,7 +51,7 @@ The large-signal sweeps use the schematic cells, because the extraction adds onl
 
 ## Results
 
-From the model bench's runs in `make model-records` (`signoff sim signoff/lowbiq.toml model --corner C`). One run at tt took 42 s of wall time on an idle machine, and all six corners two at a time took 2 min 6 s (`signoff sim signoff/lowbiq.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold -j 2`). The f0 error is the worst over codes 0, 16, 32, 48 and 63, and the distortion terms below left it unchanged at every corner.
+From the model bench's runs in `make model-records` (`signoff sim signoff/lowbiq.toml model --corner C`). One run at tt took 42 s of wall time on an idle machine, and all six corners two at a time took 1 min 52 s (`signoff sim signoff/lowbiq.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold -j 2`). The f0 error is the worst over codes 0, 16, 32, 48 and 63, and the distortion terms below left it unchanged at every corner.
 
 | Corner | f0 error | gm | Cz | R_MOS at code 32 | buffer output resistance | f0 at code 32, model | f0 at code 32, transistors |
 |---|---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ From the model bench's runs in `make model-records` (`signoff sim signoff/lowbiq
 
 The model's taps are within 0.8 mV of the DAC's at every code and corner (`dac_tap_error_mv`). The vcr law fits its sweep within 0.9% (`vcr_fit_worst_pct`, worst at ff_cold), and that is most of the f0 error at the cold corners.
 
-The large-signal figures vary over corners. `ota_k3` runs from -1.7/V^2 at ss_hot to 5.2/V^2 at ff_cold, the two overdrives of the buffer agree within 1% at each corner (0.155 V at ss_cold to 0.288 V at ff_hot), and `vcr_k1` runs from 0.38/V at ff_cold to 1.17/V at ss_hot.
+The large-signal figures vary over corners. `ota_k3` runs from -1.7/V^2 at ss_hot to 5.2/V^2 at ff_cold, the two overdrives of the buffer agree within 1.6% at each corner (0.139 V at ss_cold to 0.281 V at ff_hot), and `vcr_k1` runs from 0.38/V at ff_cold to 1.17/V at ss_hot.
 
 | Corner | bootstrap corner | bootstrap fraction | `vcr_body` | `buffer_cross` | `follower_gate_charge` |
 |---|---|---|---|---|---|
@@ -90,45 +90,50 @@ The circuit fault `vcr_narrow` draws and netlists the vcr 14 um wide, as the fir
 
 ## Records
 
-`make model-records` runs the model bench and the comparator's bench at each corner, then f0 against every code, the low-pass THD at 5 MHz from 10 to 200 mV, the transistor filter's THD at the same code and 50 mV, the model's THD with each large-signal term removed, and the calibration from the four tone phases on the model, and writes the page Model records. The last run took 5 min 36 s, two corners at a time, and every step finished.
+`make model-records` runs the model bench and the comparator's bench at each corner, then f0 against every code, the low-pass THD at 5 MHz from 10 to 200 mV, the transistor filter's THD at the same code and 50 mV, the model's THD with each large-signal term removed, and the calibration from the four tone phases on the model, and writes the page Model records. The last run took 5 min 42 s, two corners at a time, and every step finished.
 
-- The calibration found the same code from all four phases at every corner, with `cal_err` low and 1.920 us from reset release. The model's f0 at that code is 20.41 to 21.52 MHz. The controller adds two codes for the comparator's aperture and for the charge that `vc` carries during the trials, and the model's `vc` carries no charge, so we expect it to land high, but we have not separated the causes. With the distortion terms below the codes found moved by one or two at five corners (code 33 at tt, where it was 32). We take that to be the channel's even harmonic at the decision edges, which the model now carries more fully, but we have not checked it.
+- The calibration found the same code from all four phases at every corner but ff_cold, where the fourth phase found 18 and the others 17, always with `cal_err` low and 1.920 us from reset release. The model's f0 at the codes found is 20.41 to 22.19 MHz. The controller adds two codes for the comparator's aperture and for the charge that `vc` carries during the trials, and the model's `vc` carries no charge, so we expect it to land high, but we have not separated the causes. With the distortion terms below the codes found rose by one to three (code 33 at tt, where it was 32). We take that to be the channel's even harmonic at the decision edges, which the model now carries more fully, but we have not checked it.
 - The model's THD now follows the transistors'. The transistor figures below are `whole.thd_db` from the last fresh-clone CI (`signoff run signoff/lowbiq.toml`), at 50 mV and the code the controller found there, and the model's are at the code whose model f0 is nearest 20 MHz. The two codes can differ by one. `signoff sim signoff/lowbiq.toml whole --corner C --samples 0` found 30 at tt and 13 at ff_cold, where the model takes 31 and 13.
 
 | Corner | THD at 50 mV, model | THD at 50 mV, transistors (`whole.thd_db`) | model before the distortion terms |
 |---|---|---|---|
-| tt | -44.99 dBc | -44.6 dBc | -50.3 dBc |
-| ss_cold | -43.19 dBc | -40.5 dBc | -45.7 dBc |
-| ss_hot | -49.21 dBc | -47.2 dBc | -51.7 dBc |
-| ff_cold | -38.08 dBc | -37.9 dBc | -48.4 dBc |
-| ff_hot | -41.77 dBc | -42.9 dBc | -50.7 dBc |
-| ss_low_rc_cold | -41.07 dBc | -40.9 dBc | -45.4 dBc |
+| tt | -44.68 dBc | -44.6 dBc | -50.3 dBc |
+| ss_cold | -41.57 dBc | -40.5 dBc | -45.7 dBc |
+| ss_hot | -48.71 dBc | -47.2 dBc | -51.7 dBc |
+| ff_cold | -38.07 dBc | -37.9 dBc | -48.4 dBc |
+| ff_hot | -41.69 dBc | -42.9 dBc | -50.7 dBc |
+| ss_low_rc_cold | -40.79 dBc | -40.9 dBc | -45.4 dBc |
 
-At the same code, the page's comparison with the transistor filter (the extracted core and the DAC's schematic, with the `whole` bench's tone) gives the model within 0.3 dB at tt and 0.2 dB at ff_cold, 1.2 dB above the transistors at ff_hot and 0.9 dB below at ss_low_rc_cold. At the slow corners the model still reads less, by 2.9 dB at ss_cold and 2.1 dB at ss_hot.
+At the same code, the page's comparison with the transistor filter (the extracted core and the DAC's schematic, with the `whole` bench's tone) puts the model within 1.6 dB of the transistors at every corner. It reads 0.6 dB more at tt and 1.2 dB more at ff_hot, 0.2 dB less at ff_cold and 0.6 dB less at ss_low_rc_cold, and 1.3 dB and 1.6 dB less at ss_cold and ss_hot.
 
 ## Distortion
 
-The second harmonic sets the THD at 50 mV at every corner. The model's third harmonic is 1.4 to 3.2 dB below the transistors', and lies 7 to 17 dB below the second. To find which term was missing we ran the transistor filter as `benches/model_thd_transistors.sp` holds it, at the codes the `whole` bench's calibration found (30 at tt, 13 at ff_cold), and the model at the same codes. From the harmonics of `out`, `z` and `wn` at 10 MHz, the model's linear node equations give the current that each block adds at the second harmonic beyond its linear part: the OTA into `z`, the buffer into `wn`, and the vcr from `wn` to `out`. The split was made with a short script that was not kept. Phases are against twice the fundamental's at `out`.
+The second harmonic sets the THD at 50 mV at every corner. The model's third harmonic lies between 0.2 dB above and 3.3 dB below the transistors', and 7 to 17 dB below its second. To find which term was missing we ran the transistor filter as `benches/model_thd_transistors.sp` holds it, at the codes the `whole` bench's calibration found (30 at tt, 13 at ff_cold), and the model at the same codes. From the harmonics of `out`, `z` and `wn` at 10 MHz, the model's linear node equations give the current that each block adds at the second harmonic beyond its linear part: the OTA into `z`, the buffer into `wn`, and the vcr from `wn` to `out`. The split was made with a short script that was not kept. Phases are against twice the fundamental's at `out`.
 
 | Run | THD | OTA | buffer | vcr |
 |---|---|---|---|---|
 | tt, transistors | -44.63 dBc | 0.03 uA | 1.40 uA at 103 degrees | 0.67 uA at -119 degrees |
 | tt, model before | -49.79 dBc | 0.01 uA | 0.89 uA at 57 degrees | 0.46 uA at -85 degrees |
-| tt, model now | -44.19 dBc | 0.02 uA | 1.31 uA at 103 degrees | 0.68 uA at -118 degrees |
+| tt, model now | -43.93 dBc | 0.02 uA | 1.37 uA at 104 degrees | 0.68 uA at -118 degrees |
 | ff_cold, transistors | -37.91 dBc | 0.03 uA | 1.75 uA at 105 degrees | 0.97 uA at -122 degrees |
 | ff_cold, model before | -48.43 dBc | 0.01 uA | 1.21 uA at 54 degrees | 0.38 uA at -84 degrees |
-| ff_cold, model now | -37.90 dBc | 0.03 uA | 1.69 uA at 104 degrees | 0.98 uA at -121 degrees |
+| ff_cold, model now | -37.90 dBc | 0.03 uA | 1.80 uA at 105 degrees | 0.98 uA at -121 degrees |
+| ss_cold, transistors, code 45 | -40.25 dBc | 0.03 uA at -4 degrees | 2.27 uA at 97 degrees | 0.57 uA at -115 degrees |
+| ss_cold, model now, code 45 | -41.63 dBc | 0.02 uA at -155 degrees | 2.24 uA at 98 degrees | 0.56 uA at -113 degrees |
 
-The OTA's class AB pair adds little at 5 MHz at either corner. The vcr and the buffer each fell short, in size and in phase, and their currents partly cancel at `out`, so a small error in either moves the THD by several dB. We found four causes.
+The OTA's class AB pair adds little at 5 MHz at either corner. The vcr and the buffer each fell short, in size and in phase, and their currents partly cancel at `out`, so a small error in either moves the THD by several dB. We found five causes.
 
 - The bootstrap's phase. At 5 MHz the tone passes `wn` and `out` nearly in phase, so the channel carries about 50 mV of mean and 10 mV across it, and the vcr's even harmonic is the conductance's change with the mean. The gate feed's 200 kOhm puts the bootstrap's corner at 0.62 to 1.06 MHz, and at 5 MHz `vc` follows the mean by 0.957 at a lead of 9.5 degrees at tt (an AC run of the deck of `benches/model_filter.sp` at code 30, probing `vc`, `out` and `wn`), where the model had 0.970 with no phase. The shortfall that the channel sees is then 0.17 of the mean, not 0.03. The model now carries the mean through the corner to the gate.
 - The drive at the code in use. The shortfall and the body effect were slopes of the conductance at code 32's gate voltage. At ff_cold the code is 13, whose drive is smaller and whose conductance moves more per volt. The model now evaluates the triode law at the gate's drive above the mean, with the body effect as a shift of the threshold. With the bootstrap's corner alone, the vcr's current at ff_cold was 0.59 uA against the transistors' 0.94 uA over the same window.
 - M6's drain. The buffer's even harmonic is the small difference of M6's square law in `z` and M5's in `wn`, about 7 uA each at 50 mV. M6's gain moves with its drain voltage, a term in z wn of about 0.5 mA/V^2 that the sweeps of `z` and `wn` one at a time do not see.
 - M5's gate. At 5 MHz M5's gate follows `wn` by 4% at a lead of 75 degrees, which the output admittance's high-pass already holds. The square law acts on the source-gate voltage, so it now takes the gate's share off `wn`. The gate also carries a second harmonic of its own, 0.10 mV at tt with `wn` a pure 50 mV sine, from the gate-source capacitance growing with the source-gate voltage.
+- The square laws' curvature at rest. Fitted through the whole 0.25 V sweep, where both devices approach turning off, the square laws curved 6% less than the devices do within 50 mV of rest at tt and 13% less at ss_cold. The buffer's current at ss_cold was 12% short until the fit was confined to 50 mV about rest. The turn-off points the model now has are those of the curvature at rest, so its THD at 150 and 200 mV is less certain than at 50 mV.
 
-The page's table of removed terms shows the size of each at every corner. Without the bootstrap's corner the model reads 9 to 10 dB less THD at tt, at the fast corners and at ss_low_rc_cold, and without M6's drain term 3 to 5 dB less there. At ss_cold and ss_hot the terms nearly cancel, and removing any one of them moves the THD by 3.6 dB or less.
+The page's table of removed terms shows the size of each at every corner. Without the bootstrap's corner the model reads 8 to 9.5 dB less THD at tt, at the fast corners and at ss_low_rc_cold, and without M6's drain term 3 to 5 dB less there. At ss_cold and ss_hot the terms nearly cancel, and removing any one of them moves the THD by 3.4 dB or less.
 
-At ss_cold the buffer's current still falls about 12% short in the model, while the vcr's is within 4%. M5's gate rests near 70 mV there, below the 0.1 V down to which the bias cell's sink is meant to stay in saturation, and we have not checked how the gate's node behaves at 10 MHz there. That is where we would look next for the 2 to 3 dB left at the slow corners.
+At ss_cold the buffer's and the vcr's currents now agree within 2%, and what is left sits in the OTA's current into `z`, 0.02 to 0.03 uA in both runs but of opposite phase. That size is near what the linear equation of `z` resolves, and we have not pursued it.
+
+The bootstrap's corner is also a design lever, since the gate's lead over the channel's mean at 5 MHz is most of the vcr's even harmonic. On copies of the records' cards with `bootstrap_tau` five times larger, which were not kept, the model read -51.21 dBc at tt (code 31) and -45.12 dBc at ff_cold (code 13), against -44.61 and -37.90 dBc with the cards as characterised, and 1.5 dB less at ss_hot. A slower gate feed is a change to the core that this note does not weigh against the calibration's settling.
 
 ## Loading the model
 
