@@ -86,8 +86,9 @@ proc records::page {folder} {
     puts "These records are too long for CI, so they run on the Verilog-A filter. At each corner the model"
     puts "takes its parameters from the extracted core and the DAC exactly as the ``model`` bench does"
     puts "(``signoff sim signoff/lowbiq.toml model``), and the comparator model takes its offset and"
-    puts "clk-to-aperture time from the comparator's bench at the same corner. A step that failed is listed"
-    puts "at the end of the page and shows as failed in the tables."
+    puts "clk-to-aperture time from the comparator's bench at the same corner. One distortion transient"
+    puts "of the transistor filter at each corner is recorded beside the model's. A step that failed is"
+    puts "listed at the end of the page and shows as failed in the tables."
     puts ""
     if {$elapsed eq ""} {
         puts "The wall time of the last run was not recorded."

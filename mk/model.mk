@@ -12,7 +12,8 @@ $(MODEL_OSDI): model/lowbiq.va
 
 # MODEL RECORDS
 # Too long for CI. Each corner is characterised as the model bench does, the comparator's bench gives
-# the comparator model its offset and aperture, and the records run on the model. signoff sim exits 1
+# the comparator model its offset and aperture, and the records run on the model, with one distortion
+# transient of the transistor filter at the model's code to compare against. signoff sim exits 1
 # when a row is missed, which is a result here, and a step that gave nothing is failed on the page.
 MODEL_CORNERS     := tt ss_cold ss_hot ff_cold ff_hot ss_low_rc_cold
 MODEL_RECORDS     := build/model_records
