@@ -135,7 +135,9 @@ proc records::page {folder} {
     puts "its drain, fitted to DC sweeps of the schematic VDIBA, the charge on M5's gate-source capacitance,"
     puts "from the schematic buffer at 5 MHz, the vcr's odd expansion about a fixed channel mean, and the"
     puts "triode law at the gate's drive above that mean, with the body effect and the bootstrap's"
-    puts "high-pass read from the core."
+    puts "high-pass read from the core. The buffer's square laws are fitted within 50 mV of rest, and the"
+    puts "transistors are run at 50 mV alone, so the figures at 150 and 200 mV are less certain than those"
+    puts "up to 100 mV."
     puts ""
     set rows {}
     set row [list Code]
