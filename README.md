@@ -45,7 +45,7 @@ The core measures 172 x 125 um, 21,504 um2 (`lowbiq_core.area_um2` of `signoff r
 
 The locked `model` bench (`benches/model.tcl`) characterises the model afresh at each corner through signoff's header and netlist. It drives the extracted core in its low-pass tie on each input in turn at 10, 20 and 30 MHz and solves each node's equation for the blocks' parameters, reads the vcr's conductance against gate voltage from a 1 kHz current into `out`, copies C1 and C2 from the netlist, and reads the DAC's taps. It then compares the model's f0 with the transistor filter's at codes 0, 16, 32, 48 and 63 and prints the worst error. No parameter is fitted to the filter's f0 (note on the Verilog-A model).
 
-Records too long for CI run on the model with `make model-records` and are written to the page Model records: f0 against every code at every corner, THD against amplitude from 10 to 200 mV, and calibration from the four tone phases through the controller. The model reads 4.5 to 10.5 dB less THD than the transistors, so that record gives the trend with amplitude and not the product's THD.
+Records too long for CI run on the model with `make model-records` and are written to the page Model records: f0 against every code at every corner, THD against amplitude from 10 to 200 mV, and calibration from the four tone phases through the controller. The page also runs the transistor filter once at each corner at the model's code, 50 mV and 5 MHz, and lists the model's THD with each of its large-signal terms removed. The model's THD at 50 mV reads within 1.6 dB of the transistors at the same code at every corner (Model records, Distortion against the transistors).
 
 ## Controller
 
