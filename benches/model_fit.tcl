@@ -334,6 +334,15 @@ proc model::pole {frequencies values} {
     list [expr {$sum/[llength $values]}] $tau
 }
 
+# MEAN ANGULAR FREQUENCY
+proc model::mean_angular {frequencies} {
+    set sum 0.0
+    foreach f $frequencies {
+        set sum [expr {$sum + 2*acos(-1)*$f}]
+    }
+    return [expr {$sum/[llength $frequencies]}]
+}
+
 # NORMAL EQUATIONS
 # Rows of three real coefficients and a right-hand side, summed into the three equations of least
 # squares, as the complex rows that solve3 takes
@@ -360,10 +369,7 @@ proc model::normal_equations {rows} {
 proc model::admittance_for {frequencies values tau} {
     set pi [expr {acos(-1)}]
     # c is solved in units of 1 / the mean angular frequency, so that the columns are alike in size
-    set unit 0.0
-    foreach f $frequencies {
-        set unit [expr {$unit + 2*$pi*$f/[llength $frequencies]}]
-    }
+    set unit [mean_angular $frequencies]
     set rows {}
     foreach f $frequencies value $values {
         set w [expr {2*$pi*$f}]
@@ -540,10 +546,7 @@ proc model::high_pass {frequencies ratios} {
     }
     set pi [expr {acos(-1)}]
     # both unknowns in units of 1 / the mean angular frequency, so that the columns are alike in size
-    set unit 0.0
-    foreach f $frequencies {
-        set unit [expr {$unit + 2*$pi*$f/[llength $frequencies]}]
-    }
+    set unit [mean_angular $frequencies]
     set rows {}
     foreach f $frequencies ratio $ratios {
         lassign $ratio re im
