@@ -41,7 +41,7 @@ The core measures 172 x 125 um, 21,504 um2 (`lowbiq_core.area_um2` of `signoff r
 
 ## Model
 
-`model/lowbiq.va` is the filter of Eq. (6) with the terms the extracted core shows: the OTA's gm with one pole, the `z` node's capacitance and conductance, the inverting buffer's gain and output admittance, the vcr's triode law against its gate voltage, the parasitic capacitances at `out`, and the DAC's geometric string as equations, so that a code gives `vc` and `vc` gives f0. `make model` compiles it with OpenVAF. It also carries large-signal terms taken from DC sweeps of the blocks.
+`model/lowbiq.va` is the filter of Eq. (6) with the terms the extracted core shows: the OTA's gm with one pole, the `z` node's capacitance and conductance, the inverting buffer's gain and output admittance, the vcr's triode law against its gate voltage, the parasitic capacitances at `out`, and the DAC's geometric string as equations, so that a code gives `vc` and `vc` gives f0. `make model` compiles it with OpenVAF. It also carries large-signal terms, taken from DC sweeps of the blocks, a 5 MHz transient of the buffer, and the bootstrap's response read from the core between 0.5 and 30 MHz.
 
 The locked `model` bench (`benches/model.tcl`) characterises the model afresh at each corner through signoff's header and netlist. It drives the extracted core in its low-pass tie on each input in turn at 10, 20 and 30 MHz and solves each node's equation for the blocks' parameters, reads the vcr's conductance against gate voltage from a 1 kHz current into `out`, copies C1 and C2 from the netlist, and reads the DAC's taps. It then compares the model's f0 with the transistor filter's at codes 0, 16, 32, 48 and 63 and prints the worst error. No parameter is fitted to the filter's f0 (note on the Verilog-A model).
 
