@@ -181,7 +181,7 @@ The controller's logic is not simulated in the testbenches. Its current is `curr
 
 ## Model
 
-A Verilog-A model of the filter, `model/lowbiq.va`, is compiled with OpenVAF for system simulation. It holds Eq. (6) with the OTA's gm and pole, the `z` node's capacitance and conductance, the buffer's gain and output admittance, the vcr's conductance against its gate voltage, the parasitic capacitances at `out` and the DAC's string as equations, so that the code pins set f0 as they do on the chip. Its parameters are characterised at each corner from the extracted core and the DAC by the `model` bench, and its f0 agrees with the transistors within 0.52% over codes 0 to 63 and the six corners. Its THD at 5 MHz and 50 mV reads within 1.6 dB of the transistors at the same code at every corner (note on the Verilog-A model, Distortion). The model and its parameters at each corner are described in the note on the Verilog-A model, and its long records (f0 against every code, THD against amplitude and calibration from the four tone phases) on the page Model records.
+A Verilog-A model of the filter, `model/lowbiq.va`, is compiled with OpenVAF for system simulation. It holds Eq. (6) with the OTA's gm and pole, the `z` node's capacitance and conductance, the buffer's gain and output admittance, the vcr's conductance against its gate voltage, the parasitic capacitances at `out` and the DAC's string as equations, so that the code pins set f0 as they do on the chip. Its parameters are characterised at each corner from the extracted core and the DAC by the `model` bench, and its f0 agrees with the transistors within 0.52% at codes 0, 16, 32, 48 and 63 at the six corners. Its THD at 5 MHz and 50 mV reads within 1.6 dB of the transistors at the same code at every corner (note on the Verilog-A model, Distortion). The model and its parameters at each corner are described in the note on the Verilog-A model, and its long records (f0 against every code, THD against amplitude and calibration from the four tone phases) on the page Model records.
 
 ## Results
 
