@@ -202,12 +202,17 @@ proc large_signal {p} {
     # and the law's own slope at the sweep's drive
     lassign [model::compression {*}$sweep(body)] slope k2 k3
     set g0 [lindex [lindex $sweep(body) 1] [expr {[llength [lindex $sweep(body) 1]]/2}]]
-    set law [dict create slope [dict get $p vcr_slope] vt [dict get $p vcr_vt] knee [dict get $p vcr_knee] \
-        theta [dict get $p vcr_theta]]
+    set law [vcr_law $p]
     set drive [expr {([model::triode $law [expr {$gate_drive + 1e-3}]] - [model::triode $law [expr {$gate_drive - 1e-3}]]) \
         /2e-3/[model::triode $law $gate_drive]}]
     dict set p vcr_body [expr {-$slope/$g0/$drive}]
     return $p
+}
+
+# The vcr's triode law as the fit left it in the parameters
+proc vcr_law {p} {
+    dict create slope [dict get $p vcr_slope] vt [dict get $p vcr_vt] knee [dict get $p vcr_knee] \
+        theta [dict get $p vcr_theta]
 }
 
 # A component of tone::component, amplitude and phase in degrees, as a complex phasor
@@ -340,6 +345,8 @@ proc string_design {} {
 # MODEL CARD
 # Names as in model/lowbiq.va. Checks that the fit left every value in its legal range.
 proc model_card {p} {
+    set signed {vcr_vt dac_bottom ota_k2 ota_k3 buffer_cross follower_gate_charge vcr_k1 vcr_k3 vcr_body
+                string_bottom string_shift}
     set card {}
     foreach {name key} {c_one c1 c_two c2 c_z c_z c_out c_out c_in c_in c_bridge c_bridge c_wn c_wn
                         gm gm gm_tau gm_tau g_z g_z buffer_gm buffer_gm buffer_tau buffer_tau
@@ -352,8 +359,6 @@ proc model_card {p} {
                         string_bottom string_bottom string_top string_top string_g0 string_g0
                         string_slope string_slope string_knee string_knee string_shift string_shift} {
         set value [dict get $p $key]
-        set signed {vcr_vt dac_bottom ota_k2 ota_k3 buffer_cross follower_gate_charge vcr_k1 vcr_k3 vcr_body
-                    string_bottom string_shift}
         if {![model::finite $value] || ($name ni $signed && $value < 0)} {
             error "model parameter $name came out as $value"
         }
@@ -417,8 +422,7 @@ if {[catch {
         set difference [expr {abs([model::figure $model vc_code${code}_v] - [lindex [dict get $p taps] $code])}]
         set tap_error [expr {max($tap_error, $difference)}]
     }
-    set r_mos [expr {1e-3/[model::triode [dict create slope [dict get $p vcr_slope] vt [dict get $p vcr_vt] \
-        knee [dict get $p vcr_knee] theta [dict get $p vcr_theta]] [expr {[lindex [dict get $p taps] 32] - [dict get $p vcm]}]]}]
+    set r_mos [expr {1e-3/[model::triode [vcr_law $p] [expr {[lindex [dict get $p taps] 32] - [dict get $p vcm]}]]}]
 } message]} {
     puts stderr "model: $message"
     exit 1
