@@ -7,7 +7,8 @@ all: cosim
 include $(sort $(wildcard mk/*.mk))
 
 # MAIN JOB
-whole: cosim
+# The benches simulate the extracted core, so the layout is built with the controller
+whole: cosim layout cells/tune_dac.spice
 	signoff sim signoff/lowbiq.toml whole --corner tt --samples 0
 
 # TESTS
