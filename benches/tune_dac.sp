@@ -61,6 +61,7 @@ let vcm_v = v(vcm)
 echo "string_ua = $&string_ua"
 echo "vbot_v = $&vbot_v"
 echo "vcm_v = $&vcm_v"
+set vbot = "$&vbot_v"
 
 * THRESHOLD
 * Vt is the gate voltage at which the tangent to the channel conductance at its steepest point
@@ -117,6 +118,12 @@ echo "step_ratio_max_pct = $&step_ratio_max_pct"
 echo "g_step_min_pct = $&g_step_min_pct"
 echo "g_step_max_pct = $&g_step_max_pct"
 echo "monotonic = $&monotonic"
+
+* ENDS OF THE STRING
+let code0_over_vbot_mv = 1000 * (vdac_code0_v - $vbot)
+let code63_from_vdd_mv = 1000 * (vdac_code63_v - v(vdda)[63])
+echo "code0_over_vbot_mv = $&code0_over_vbot_mv"
+echo "code63_from_vdd_mv = $&code63_from_vdd_mv"
 
 * SETTLING
 * Each step starts from the operating point at the old code and changes code at 10 ns. The band
