@@ -1,4 +1,4 @@
-set case_count 20
+set case_count 25
 
 proc read_log {path} {
     set file [open $path r]

@@ -20,6 +20,7 @@ module lowbiq_cal #(
   localparam logic [2:0] FINAL_TRIAL  = 3'd5;
   localparam logic [2:0] LONG_TRIALS  = 3'd2;   // trials that settle 4 cycles longer
   localparam logic [4:0] LONG_EXTRA   = 5'd4;
+  localparam logic [4:0] FIRST_PAIR_EDGES = 5'd4;
 
   typedef enum logic [1:0] {ACQUIRE, TRIAL, SETTLE, DONE} state_t;
 
@@ -64,6 +65,7 @@ module lowbiq_cal #(
   logic [6:0]  pattern;     // acquisition reads, oldest first
   logic [1:0]  d1_quadrant; // step[1:0] of the D1 edges
   logic signed [2:0] tally; // ones at D1 minus ones at D2
+  logic        resolved;    // a trial tied, so the code is final
   logic        bridge, park, done, error;
 
   logic [7:0]  reads;
@@ -72,9 +74,12 @@ module lowbiq_cal #(
   logic        firing_parity;
   logic        phase_found;
   logic [1:0]  found_quadrant;
+  logic        counted;
   logic signed [2:0] tally_next;
+  logic        tie;
   logic [5:0]  trial_bit;
   logic [5:0]  decided;
+  logic [5:0]  next_bit;
   logic [5:0]  corrected;
   logic [4:0]  step_next;
   logic        bridge_next;
@@ -97,17 +102,27 @@ module lowbiq_cal #(
     endcase
   end
 
-  // Each pair votes r1 - r2, so the majority of the pairs is the sign of the tally.
+  // VOTE
+  // Each pair votes r1 - r2, so the majority of the pairs is the sign of the tally. The first pair
+  // fires as the bridge opens and the bootstrap plates return, and its reads are not counted. It
+  // still fires, so that each counted read follows a firing two edges earlier and carries the same
+  // kickback residue.
   assign quadrant = step[1:0];
+  assign counted  = read_valid && step > bridge_last + FIRST_PAIR_EDGES;
 
   always_comb begin
     tally_next = tally;
-    if (read_valid && read_value)
+    if (counted && read_value)
       tally_next = (quadrant == d1_quadrant) ? tally + 3'sd1 : tally - 3'sd1;
   end
 
+  // A tie says that the trial code lies inside the dead band, where the decisions carry no sign. The
+  // search ends there: the tied trial's bit is kept and no lower bit is tried, so the code stays at
+  // the tied code, which lies within the band whichever sign the band's offset has.
   assign trial_bit = START_CODE >> trial;
+  assign tie       = tally_next == 3'sd0;
   assign decided   = (tally_next > 3'sd0) ? (code_reg & ~trial_bit) : code_reg;
+  assign next_bit  = (resolved || tie) ? 6'd0 : trial_bit >> 1;
 
   // The first two trials make the DAC's largest steps, 31 and 16 codes. Loaded by the 1.7 pF on vc,
   // the string settles too slowly for 8 cycles, so their bridge stays closed for 12.
@@ -153,6 +168,7 @@ module lowbiq_cal #(
       pattern     <= 7'd0;
       d1_quadrant <= 2'd0;
       tally       <= 3'sd0;
+      resolved    <= 1'b0;
       bridge      <= 1'b1;
       park        <= 1'b1;
       done        <= 1'b0;
@@ -178,13 +194,14 @@ module lowbiq_cal #(
         TRIAL: begin
           tally <= tally_next;
           if (step == trial_last) begin
-            tally <= 3'sd0;
+            tally    <= 3'sd0;
+            resolved <= resolved | tie;
             if (trial == FINAL_TRIAL) begin
               state <= SETTLE;
               if (!error) code_reg <= corrected;
             end else begin
               trial <= trial + 3'd1;
-              if (!error) code_reg <= decided | (trial_bit >> 1);
+              if (!error) code_reg <= decided | next_bit;
             end
           end
         end

@@ -25,6 +25,7 @@ module lowbiq_analog_model
   real   f0_mid       = 20.0e6;  // f0 at code 100000
   real   amplitude    = 0.1;     // V at the input
   real   offset       = 0.0;     // V, referred to out
+  real   aperture_ns  = 0.0;     // firing edge to the instant the comparator samples
   real   delay_ns     = 0.3;     // firing edge to result
   real   change_ns    = 0.2;     // next rising edge to the second change, RACE mode
   comparator_mode_t mode = NORMAL;
@@ -91,7 +92,7 @@ module lowbiq_analog_model
       latch <= #(change_ns) !last_result;
     fired[edge_index % HISTORY] = 1'b0;
     if (cmp_en === 1'b1) begin
-      value = out_at($realtime) - offset > 0.0;
+      value = out_at($realtime + aperture_ns) - offset > 0.0;
       if (mode == STUCK_LOW)  value = 1'b0;
       if (mode == STUCK_HIGH) value = 1'b1;
       fired[edge_index % HISTORY]  = 1'b1;

@@ -25,7 +25,7 @@ module lowbiq_cal_tb;
   logic [5:0] code;
   logic       cmp_en, vc_bridge, boot_park, cal_done, cal_err;
 
-  logic [5:0] code_minus, code_floor, code_ceiling;
+  logic [5:0] code_shipped, code_minus, code_floor, code_ceiling;
 
   always #(HALF_PERIOD)
     if (clock_run) bench_clk = !bench_clk;
@@ -42,6 +42,10 @@ module lowbiq_cal_tb;
     .clk(bench_clk), .cmp_en, .code, .vc_bridge, .cmp);
 
   // Copies that see the same comparator and differ only in CODE_OFFSET
+  lowbiq_cal dut_shipped (
+    .clk(dut_clk), .rst_n, .cal_en, .cmp, .trim, .code(code_shipped),
+    .cmp_en(), .vc_bridge(), .boot_park(), .cal_done(), .cal_err());
+
   lowbiq_cal #(.CODE_OFFSET(-5)) dut_minus (
     .clk(dut_clk), .rst_n, .cal_en, .cmp, .trim, .code(code_minus),
     .cmp_en(), .vc_bridge(), .boot_park(), .cal_done(), .cal_err());
@@ -132,6 +136,7 @@ module lowbiq_cal_tb;
     analog.f0_mid    = f0_mid;
     analog.amplitude = 0.1;
     analog.offset    = 0.0;
+    analog.aperture_ns = 0.0;
     analog.delay_ns  = 0.3;
     analog.mode      = NORMAL;
     skew_ns          = 0.0;
@@ -168,18 +173,25 @@ module lowbiq_cal_tb;
     return 32.0 + $ln(20.0e6 / f0_mid) / $ln(STEP_RATIO);
   endfunction
 
-  // Real code at which out at the 90 degree edge equals level
+  // Real code at which out at the 90 degree edge, as the comparator samples it, equals level
   function automatic real code_at_level(input real f0_mid, input real level);
-    real low, high, middle, f0;
+    real low, high, middle, f0, late;
     low  = 0.0;
     high = 63.0;
+    late = 2.0 * 3.14159265358979 * 20.0e6 * analog.aperture_ns * 1.0e-9;
     repeat (40) begin
       middle = 0.5 * (low + high);
       f0 = f0_mid * STEP_RATIO ** (middle - 32.0);
-      if (analog.amplitude * analog.gain_at(f0) * $cos(analog.lag_at(f0)) < level) low = middle;
+      if (analog.amplitude * analog.gain_at(f0) * $cos(analog.lag_at(f0) - late) < level) low = middle;
       else high = middle;
     end
     return 0.5 * (low + high);
+  endfunction
+
+  function automatic logic [5:0] offset_code(input logic [5:0] found, input int offset);
+    int sum;
+    sum = int'(found) + offset;
+    return sum < 0 ? 6'd0 : sum > 63 ? 6'd63 : 6'(sum);
   endfunction
 
   // Acquisition fires twice in each quadrant, and the trials at 90 and 270 degrees only.
@@ -217,17 +229,52 @@ module lowbiq_cal_tb;
 
   // CASES
   initial begin
-    real ideal, lowest, highest;
+    real ideal, lowest, highest, middle, quarter, searched;
     bit  ok;
     int  mismatches, quadrant, edges_seen;
+    logic [5:0] first_code;
 
     configure(20.0e6);
     calibrate("nominal", 20.0e6, 0);
 
     // CODE OFFSET
-    ok = code_minus == code - 6'd5 && code_floor == 6'd0 && code_ceiling == 6'd63;
-    report("code offset", ok, $sformatf("found %0d, CODE_OFFSET -5 gives %0d, -40 gives %0d, 40 gives %0d",
-                                       code, code_minus, code_floor, code_ceiling));
+    ok = code_minus == code - 6'd5 && code_floor == 6'd0 && code_ceiling == 6'd63
+         && code_shipped == offset_code(code, dut_shipped.CODE_OFFSET);
+    report("code offset", ok, $sformatf("found %0d, CODE_OFFSET -5 gives %0d, -40 gives %0d, 40 gives %0d, the shipped %0d gives %0d",
+                                       code, code_minus, code_floor, code_ceiling,
+                                       dut_shipped.CODE_OFFSET, code_shipped));
+
+    // The comparator samples out 0.35 ns after its clock edge, as the clock leaf and the comparator
+    // do at tt, so the search alone finds f0 low and the shipped offset must bring it back.
+    configure(20.0e6);
+    analog.aperture_ns = 0.35;
+    hold_reset();
+    release_at(1);
+    wait_done();
+    ideal    = ideal_code(20.0e6);
+    searched = code_at_level(20.0e6, 0.0);
+    check_calibration("shipped offset, 0.35 ns aperture", searched - 1.0, searched + 1.0, 1'b0, DONE_EDGE,
+                      $itor(code_shipped) >= ideal - 1.0 && $itor(code_shipped) <= ideal + 1.0,
+                      $sformatf(", crossing as sampled at %0.2f, the shipped offset gives %0d (allowed %0.2f to %0.2f)",
+                                searched, code_shipped, ideal - 1.0, ideal + 1.0));
+
+    // ENDS OF THE RANGE
+    configure(40.0e6);
+    hold_reset();
+    release_at(2);
+    wait_done();
+    check_calibration("found code 0, f0 40 MHz at 100000", 0.0, 0.0, 1'b0, DONE_EDGE,
+                      code_shipped == offset_code(6'd0, dut_shipped.CODE_OFFSET) && code_minus == 6'd0,
+                      $sformatf(", the shipped offset gives %0d, CODE_OFFSET -5 gives %0d", code_shipped, code_minus));
+
+    configure(11.25e6);
+    hold_reset();
+    release_at(3);
+    wait_done();
+    ideal = ideal_code(11.25e6);
+    check_calibration("found code 62, f0 11.25 MHz at 100000", 62.0, 62.0, 1'b0, DONE_EDGE,
+                      code_shipped == offset_code(6'd62, dut_shipped.CODE_OFFSET) && code_ceiling == 6'd63,
+                      $sformatf(", ideal %0.2f, the shipped offset gives %0d", ideal, code_shipped));
 
     // f0 OFF NOMINAL
     configure(17.5e6);
@@ -327,8 +374,9 @@ module lowbiq_cal_tb;
                                 rising_errors, rising_reads));
 
     // DEAD BAND
-    // Pairs inside the dead band do not vote and a tie keeps the bit, so the code lands at
-    // the top of the band whatever the sign of the offset.
+    // Pairs inside the dead band read the same sign and tie, and a tie ends the search at the tied
+    // code. At 20 MHz the first trial code, 100000, is the band's middle, so the code must stay in
+    // the middle half of the band whatever the sign of the offset.
     for (int sign = 1; sign >= -1; sign -= 2) begin
       configure(20.0e6);
       analog.offset = 5.0e-3 * sign;
@@ -337,10 +385,29 @@ module lowbiq_cal_tb;
       wait_done();
       lowest  = code_at_level(20.0e6, -5.0e-3);
       highest = code_at_level(20.0e6, 5.0e-3);
-      check_calibration($sformatf("offset %0d mV in the dead band", 5 * sign), highest - 1.0,
-                        highest + 1.0, 1'b0, DONE_EDGE, analog.same_sign > 0,
+      middle  = 0.5 * (lowest + highest);
+      quarter = 0.25 * (highest - lowest);
+      check_calibration($sformatf("offset %0d mV in the dead band", 5 * sign), middle - quarter,
+                        middle + quarter, 1'b0, DONE_EDGE, analog.same_sign > 0,
                         $sformatf(", dead band %0.2f to %0.2f, %0d pairs read the same sign",
                                   lowest, highest, analog.same_sign));
+    end
+
+    // Off the band's middle the search ends at the first trial code inside the band, which must not
+    // depend on the sign of the offset.
+    for (int sign = 1; sign >= -1; sign -= 2) begin
+      configure(18.9e6);
+      analog.offset = 5.0e-3 * sign;
+      hold_reset();
+      release_at(2);
+      wait_done();
+      lowest  = code_at_level(18.9e6, -5.0e-3);
+      highest = code_at_level(18.9e6, 5.0e-3);
+      if (sign > 0) first_code = code;
+      check_calibration($sformatf("offset %0d mV in the dead band, f0 18.9 MHz at 100000", 5 * sign),
+                        lowest, highest, 1'b0, DONE_EDGE, analog.same_sign > 0 && code == first_code,
+                        $sformatf(", dead band %0.2f to %0.2f, %0d with the offset of +5 mV",
+                                  lowest, highest, first_code));
     end
 
     // CAL_EN LOW

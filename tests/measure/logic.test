@@ -4,13 +4,13 @@ namespace import ::tcltest::*
 set script [file normalize [file join [file dirname [info script]] .. .. benches logic.tcl]]
 
 # SYNTHETIC LOGS
-# A cases log of 20 cases with the given number of misses, as the bench prints it
+# A cases log of 25 cases with the given number of misses, as the bench prints it
 proc cases_log {name misses {notice ""}} {
     set lines {}
-    for {set i 0} {$i < 20} {incr i} {
+    for {set i 0} {$i < 25} {incr i} {
         lappend lines [expr {$i < $misses ? "FAIL case $i: code 0 (allowed 31.00 to 33.00)" : "PASS case $i: code 32"}]
     }
-    lappend lines "failures = $misses" "[expr {20 - $misses}] passed, $misses failed"
+    lappend lines "failures = $misses" "[expr {25 - $misses}] passed, $misses failed"
     if {$notice ne ""} {
         lappend lines $notice
     }
@@ -65,9 +65,9 @@ test tally-mismatch {a failures line that disagrees with the tally fails} -body 
 test dropped-cases {a bench that ran fewer cases fails} -body {
     set lines [split [tcltest::viewFile [cases_log full.log 0]] \n]
     set lines [lreplace $lines 0 0]
-    set lines [lreplace $lines end end "19 passed, 0 failed"]
+    set lines [lreplace $lines end end "24 passed, 0 failed"]
     exec tclsh $script [makeFile [join $lines \n] short.log] [cases_log verilator_0.log 0] [reset_log reset_0.log 0]
-} -returnCodes error -match glob -result {*19 cases ran*}
+} -returnCodes error -match glob -result {*24 cases ran*}
 
 test garbled-reset {a reset log without its count fails} -body {
     exec tclsh $script [cases_log icarus_0.log 0] [cases_log verilator_0.log 0] [makeFile "PASS reset: 0 unknown output bits\nunknown_outputs = none" garbled.log]
