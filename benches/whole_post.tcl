@@ -63,6 +63,10 @@ proc decision_mean_mv {calibration edges upper lower} {
 puts [format "decision_mean_mv = %.3f" [decision_mean_mv $calibration $settled v(out) v(vcm)]]
 puts "decision_edges = [llength $decisions]"
 
+# The controller leaves each trial's first pair out of its vote, since it fires as the plates return.
+# Its mean beside decision_mean_mv shows how far that moves out at the last trial.
+puts [format "first_pair_mean_mv = %.3f" [decision_mean_mv $calibration [lrange $decisions end-5 end-4] v(out) v(vcm)]]
+
 # VC AGAINST THE DAC AT THE DECISION EDGES
 # Charge left on the bootstrap capacitors when the bridge opens moves vc off the trial code's voltage.
 puts [format "vc_decision_mv = %.3f" [decision_mean_mv $calibration $settled v(xdut.xcore.vc) v(xdut.vdac)]]

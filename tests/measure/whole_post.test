@@ -140,6 +140,11 @@ test decision-mean-first-pair {out 2 mV above vcm reads +2 mV when the first pai
     expr {abs([dict get $trials decision_mean_mv] - 2.0) < 0.1}
 } -result 1
 
+test first-pair-mean {the first pair, one edge at 110 and one at 95 degrees of lag, reads its own mean} -body {
+    set expected [expr {2.0 + 50.0*(cos(110*$pi/180) - cos(95*$pi/180))}]
+    expr {abs([dict get $trials first_pair_mean_mv] - $expected) < 0.1}
+} -result 1
+
 test vc-decision-first-pair-sign {vc 2.5 mV below the DAC reads -2.5 mV with the other first-pair lag} -body {
     set folder [makeDirectory run_trials_low]
     write_trials $folder -0.001 {-0.0025 -0.0025 -0.0025} 80
