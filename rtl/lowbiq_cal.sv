@@ -1,10 +1,14 @@
 // Successive-approximation f0 calibration for the LOWBIQ biquad.
 `timescale 1ns / 1ps
 
-// On the extracted core the code found puts f0 3 to 4% low, from the comparator's 260 to 380 ps of
-// aperture delay and the few millivolts that vc carries above the DAC during the trials. The string is
-// geometric, so each code added raises f0 by 1.4 to 1.8% there.
 module lowbiq_cal #(
+  // The comparator samples out late, by the clock leaf's 55 to 147 ps (whole bench) and its own
+  // aperture of 180 to 369 ps (comparator bench), 234 to 516 ps over the six corners. A delay t
+  // shortens the lag read at 20 MHz by 2 pi 20 MHz t, and near f0 the lag turns by 2Q radians per
+  // unit of f/f0, so f0 lands low by 0.63% per 100 ps divided by Q, 1.3% at ff_cold to 3.6% at
+  // ss_cold. Near 20 MHz the string steps f0 by 1.95% (ff_cold) to 1.59% (ss_cold) a code, so the
+  // delay costs 0.66 to 2.26 codes, 1.5 in the middle. Without a tie the search also ends on the
+  // highest code that reads f0 low, half a step under the crossing on average, and 1.5 + 0.5 gives 2.
   parameter int signed CODE_OFFSET = 2
 ) (
   input  logic       clk, rst_n, cal_en, cmp,
