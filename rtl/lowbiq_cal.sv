@@ -24,7 +24,7 @@ module lowbiq_cal #(
   localparam logic [2:0] FINAL_TRIAL  = 3'd5;
   localparam logic [2:0] LONG_TRIALS  = 3'd2;   // trials that settle 4 cycles longer
   localparam logic [4:0] LONG_EXTRA   = 5'd4;
-  localparam logic [4:0] FIRST_PAIR_EDGES = 5'd4;
+  localparam logic [4:0] FIRST_PAIR_EDGES = 5'd4;  // edges of the uncounted first pair
 
   typedef enum logic [1:0] {ACQUIRE, TRIAL, SETTLE, DONE} state_t;
 

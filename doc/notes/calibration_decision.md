@@ -61,7 +61,9 @@ The logic bench's cases run the search alone at `CODE_OFFSET` 0 with a behaviour
 - found codes 0 and 62 at the ends of the range, where the shipped offset gives 2 and, clamped, 63
 - the dead band off its middle (f0 18.9 MHz at code 100000), where both signs end on code 36, inside the band from 33.64 to 36.30 but not in its middle
 
-`tclsh benches/logic.tcl` passes all 25 cases in Icarus and Verilator, and `make logic-reset` reads no unknown output. The tie needs one more register, 40 in all. The routed controller still meets timing at 80 MHz (`signoff sim signoff/lowbiq.toml flow`): setup slack 1.421 ns at the slow corner, hold slack 0.100 ns at the fast one, no routing violation, and 215.3 uW (119.6 uA) at typical after `cal_done`. With the planted fault `pair_second_decision_not_inverted` applied to a copy of the tree, the same bench fails 20 of the 25 cases in each simulator.
+`tclsh benches/logic.tcl` passes all 25 cases in Icarus and Verilator, and `make logic-reset` reads no unknown output. With the planted fault `pair_second_decision_not_inverted` applied to a copy of the tree, the same bench fails 20 of the 25 cases in each simulator, and signoff's own fault run read `logic_bench` 40 on its planted copy.
+
+The tie needs one more register, 40 in all. The routed controller still meets timing at 80 MHz (`signoff sim signoff/lowbiq.toml flow`), with a setup slack of 1.421 ns at the slow corner, a hold slack of 0.100 ns at the fast one and no routing violation. It draws 215.3 uW (119.6 uA) at typical after `cal_done`.
 
 ## Extracted core
 
