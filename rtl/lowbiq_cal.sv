@@ -120,9 +120,9 @@ module lowbiq_cal #(
       tally_next = (quadrant == d1_quadrant) ? tally + 3'sd1 : tally - 3'sd1;
   end
 
-  // A tie says that the trial code lies inside the dead band, where the decisions carry no sign. The
-  // search ends there: the tied trial's bit is kept and no lower bit is tried, so the code stays at
-  // the tied code, which lies within the band whichever sign the band's offset has.
+  // A tie says that the trial code lies inside the dead band, where the decisions carry no sign, and
+  // the search ends there. The tied trial's bit is kept and no lower bit is tried, so the code stays
+  // at the tied code, inside the band whichever sign the band's offset has.
   assign trial_bit = START_CODE >> trial;
   assign tie       = tally_next == 3'sd0;
   assign decided   = (tally_next > 3'sd0) ? (code_reg & ~trial_bit) : code_reg;
