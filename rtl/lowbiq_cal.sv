@@ -1,10 +1,14 @@
 // Successive-approximation f0 calibration for the LOWBIQ biquad.
 `timescale 1ns / 1ps
 
-// On the extracted core the code found puts f0 3 to 4% low, from the comparator's 260 to 380 ps of
-// aperture delay and the few millivolts that vc carries above the DAC during the trials. The string is
-// geometric, so each code added raises f0 by 1.4 to 1.8% there.
 module lowbiq_cal #(
+  // The comparator samples out late, by the clock leaf's 55 to 147 ps (whole bench) and its own
+  // aperture of 180 to 369 ps (comparator bench), 234 to 516 ps over the six corners. A delay t
+  // shortens the lag read at 20 MHz by 2 pi 20 MHz t, and near f0 the lag turns by 2Q radians per
+  // unit of f/f0, so f0 lands low by 0.63% per 100 ps divided by Q, 1.3% at ff_cold to 3.6% at
+  // ss_cold. Near 20 MHz the string steps f0 by 1.95% (ff_cold) to 1.59% (ss_cold) a code, so the
+  // delay costs 0.66 to 2.26 codes, 1.5 in the middle. Without a tie the search also ends on the
+  // highest code that reads f0 low, half a step under the crossing on average, and 1.5 + 0.5 gives 2.
   parameter int signed CODE_OFFSET = 2
 ) (
   input  logic       clk, rst_n, cal_en, cmp,
@@ -20,6 +24,7 @@ module lowbiq_cal #(
   localparam logic [2:0] FINAL_TRIAL  = 3'd5;
   localparam logic [2:0] LONG_TRIALS  = 3'd2;   // trials that settle 4 cycles longer
   localparam logic [4:0] LONG_EXTRA   = 5'd4;
+  localparam logic [4:0] FIRST_PAIR_EDGES = 5'd4;  // edges of the uncounted first pair
 
   typedef enum logic [1:0] {ACQUIRE, TRIAL, SETTLE, DONE} state_t;
 
@@ -64,6 +69,7 @@ module lowbiq_cal #(
   logic [6:0]  pattern;     // acquisition reads, oldest first
   logic [1:0]  d1_quadrant; // step[1:0] of the D1 edges
   logic signed [2:0] tally; // ones at D1 minus ones at D2
+  logic        resolved;    // a trial tied, so the code is final
   logic        bridge, park, done, error;
 
   logic [7:0]  reads;
@@ -72,9 +78,12 @@ module lowbiq_cal #(
   logic        firing_parity;
   logic        phase_found;
   logic [1:0]  found_quadrant;
+  logic        counted;
   logic signed [2:0] tally_next;
+  logic        tie;
   logic [5:0]  trial_bit;
   logic [5:0]  decided;
+  logic [5:0]  next_bit;
   logic [5:0]  corrected;
   logic [4:0]  step_next;
   logic        bridge_next;
@@ -97,17 +106,27 @@ module lowbiq_cal #(
     endcase
   end
 
-  // Each pair votes r1 - r2, so the majority of the pairs is the sign of the tally.
+  // VOTE
+  // Each pair votes r1 - r2, so the majority of the pairs is the sign of the tally. The first pair
+  // fires as the bridge opens and the bootstrap plates return, and its reads are not counted. It
+  // still fires, so that each counted read follows a firing two edges earlier and carries the same
+  // kickback residue.
   assign quadrant = step[1:0];
+  assign counted  = read_valid && step > bridge_last + FIRST_PAIR_EDGES;
 
   always_comb begin
     tally_next = tally;
-    if (read_valid && read_value)
+    if (counted && read_value)
       tally_next = (quadrant == d1_quadrant) ? tally + 3'sd1 : tally - 3'sd1;
   end
 
+  // A tie says that the trial code lies inside the dead band, where the decisions carry no sign, and
+  // the search ends there. The tied trial's bit is kept and no lower bit is tried, so the code stays
+  // at the tied code, inside the band whichever sign the band's offset has.
   assign trial_bit = START_CODE >> trial;
+  assign tie       = tally_next == 3'sd0;
   assign decided   = (tally_next > 3'sd0) ? (code_reg & ~trial_bit) : code_reg;
+  assign next_bit  = (resolved || tie) ? 6'd0 : trial_bit >> 1;
 
   // The first two trials make the DAC's largest steps, 31 and 16 codes. Loaded by the 1.7 pF on vc,
   // the string settles too slowly for 8 cycles, so their bridge stays closed for 12.
@@ -153,6 +172,7 @@ module lowbiq_cal #(
       pattern     <= 7'd0;
       d1_quadrant <= 2'd0;
       tally       <= 3'sd0;
+      resolved    <= 1'b0;
       bridge      <= 1'b1;
       park        <= 1'b1;
       done        <= 1'b0;
@@ -178,13 +198,14 @@ module lowbiq_cal #(
         TRIAL: begin
           tally <= tally_next;
           if (step == trial_last) begin
-            tally <= 3'sd0;
+            tally    <= 3'sd0;
+            resolved <= resolved | tie;
             if (trial == FINAL_TRIAL) begin
               state <= SETTLE;
               if (!error) code_reg <= corrected;
             end else begin
               trial <= trial + 3'd1;
-              if (!error) code_reg <= decided | (trial_bit >> 1);
+              if (!error) code_reg <= decided | next_bit;
             end
           end
         end
