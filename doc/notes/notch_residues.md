@@ -95,11 +95,11 @@ The plates put Cbo Cbw / Ct, about 0.19 pF, across R. That capacitance is the pr
 | | ff_cold | 18.27 | -37.86 | 6.60 | 0.26 |
 | | ff_hot | 17.36 | -42.88 | 5.09 | -0.54 |
 | | ss_low_rc_cold | 22.38 | -40.85 | 1.09 | 3.11 |
-| plates 0.2 pF, gate resistor 376 um | tt | 21.53 | -45.99 | 5.40 | -0.50 |
+| plates 0.2 pF, gate resistor twice as long (376 um) | tt | 21.53 | -45.99 | 5.40 | -0.50 |
 | | ff_cold | 19.40 | -38.26 | 7.71 | 0.78 |
 | | ff_hot | 18.38 | -43.08 | 6.19 | -0.37 |
 | | ss_low_rc_cold | 23.55 | -41.46 | 3.12 | 3.31 |
-| plates 0.1 pF, gate resistor 753 um | tt | 22.13 | -46.73 | 6.60 | -0.28 |
+| plates 0.1 pF, gate resistor four times as long (753 um) | tt | 22.13 | -46.73 | 6.60 | -0.28 |
 | | ff_cold | 20.07 | -38.47 | 8.61 | 1.85 |
 | | ss_low_rc_cold | 24.30 | -42.43 | 4.69 | 3.16 |
 | both plates on the midpoint of two 25 kOhm poly resistors across the vcr | tt | 23.00 | -46.73 | 4.99 | 0.65 |
@@ -111,7 +111,7 @@ The plates put Cbo Cbw / Ct, about 0.19 pF, across R. That capacitance is the pr
 - The divider removes the plates' capacitance across R, but its midpoint is a 12.5 kOhm source loaded by the plates and the gate resistor, so the gate follows the mean by 0.91 at 20 MHz instead of 0.97. It also adds 20 uS across the vcr, which raises f0 at every code.
 - Plate switches of half and twice the width move the notch by less than 0.05 dB at tt and ff_hot.
 
-Two other ways of cancelling the plates' capacitance work on the notch and fail the span. A capacitor from `out` to `z` of 0.1 pF deepens the notch at tt from 20.2 to 22.5 dB and lowers f0 at the same code by 3.0%, because it loads both filter nodes. The 0.4 pF on `wn` above lowers f0 at tt by 1.0% for 1.4 dB. Code 63 at ss_hot has 1.2% of margin (note on the span on the extracted core). A vcr split into two halves in series, with the plates on their junction, takes the plates' share away as well (20.3 against 18.1 dB at tt on the schematic), but it moves the calibration point to `cal_shift_pct` 3.3% at tt and 9.5% at ff_cold. It is outside the gate feed, and we did not pursue it.
+Two other ways of cancelling the plates' capacitance work on the notch and fail the span. A capacitor from `out` to `z` of 0.1 pF deepens the notch at tt from 20.2 to 22.5 dB and lowers f0 at the same code by 3.0%, because it loads both filter nodes. The 0.4 pF on `wn` above lowers f0 at tt by 1.0% for 1.4 dB. Code 63 at ss_hot has 1.2% of margin (note on the span on the extracted core). A vcr split into two halves in series, each 30 um wide and 0.25 um long, with the plates on their junction, takes the plates' share away as well (20.3 against 18.1 dB at tt on the schematic), but it moves the calibration point to `cal_shift_pct` 3.3% at tt and 9.5% at ff_cold. It is outside the gate feed, and we did not pursue it.
 
 The gate feed and bootstrap are therefore unchanged.
 
@@ -129,13 +129,13 @@ Holding M5's gate is the largest single step, 6.6 to 9.0 dB on the extracted cor
 | 300 Ohm to vss at AC | 27.3 | 24.4 |
 | ideal hold | 28.4 | 25.5 |
 
-The coupling also raises the buffer's gain at 20 MHz, with the lead it gives, and the span's top end relies on both. With the ideal hold, code 63 at ss_hot reads 22.67 MHz against 24.29 MHz, and code 0 at ff_cold 14.47 against 15.23 MHz, both read as `span` reads them. A VDIBA that holds `vb5` has to win back about 7% at the top of the span.
+The coupling also raises the buffer's gain at 20 MHz, with the lead it gives, and the span's top end relies on both. With the ideal hold, code 63 at ss_hot reads 22.67 MHz against 24.29 MHz, and code 0 at ff_cold 14.47 against 15.23 MHz, both read as `span` reads them. A VDIBA that holds `vb5` loses 6.6% at the top of the span, where the margin is 1.2%.
 
 With M5's gate held, the extracted core still misses 30 dB at ff_cold and ff_hot (25.6 and 25.5 dB). Cancelling the conductance at `z` as well gives 31.5 to 41.8 dB at every corner, and halving it gives 28.0 dB at ff_cold and 28.9 dB at ff_hot. Removing the plates' share instead gives 34.9 to 43.1 dB. On the schematic neither combination reaches 30 dB at the fast corners.
 
 ## Source resistance
 
-The sources behind C1 and C2 take 5.4 to 6.1 points at every corner. With the design as built the notch reaches 30 dB at no source resistance at ff_cold and ff_hot, and 0 Ohm gives 23.6 and 21.9 dB there. Notch depth in dB on the extracted core, the three sources set together:
+The sources behind C1 and C2 take 5.4 to 6.1 points at every corner. With the design as built no source resistance gives 30 dB at ff_cold and ff_hot. Even 0 Ohm gives 23.6 and 21.9 dB there. Notch depth in dB on the extracted core, the three sources set together:
 
 | Source resistance | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_low_rc_cold |
 |---|---|---|---|---|---|---|
