@@ -203,3 +203,18 @@ The class AB input stage was reviewed before it was merged, by a reader who had 
      - minor
      - The controller holds the bridge closed on the final code for 8 cycles and raises ``cal_done`` as it opens. Calibration takes 152 cycles, 1.92 us. Without this, ``vc`` would also take about 1 us after ``cal_done`` to reach the code's voltage in the product.
      - ``whole`` prints ``cal_time_us`` and ``cal_shift_pct`` at every corner. ``make logic-cases`` counts ``cal_done`` at edge 154.
+
+Cases from the fourth review
+----------------------------
+
+The fourth review read the landed core, its layout, the model and the controller, with the waveforms and logs of a fresh-clone CI run and reruns of single benches. Its cases on the buffer, the notch, the decision and the main command are below. Those on the layout and the controller's clock are for later work and are not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run

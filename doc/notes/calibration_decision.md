@@ -38,7 +38,7 @@ Keeping the bit moves the mean with the band, as the review found. Alternating s
 
 ## The offset
 
-`CODE_OFFSET` now covers only the delay from the clock's edge to the instant the comparator samples `out`. That delay is the clock leaf (the `clkbuf_4` that the `whole` bench puts in front of the core, read from `v(clk)` against the tone in its runs) and the comparator's `aperture_ps` (`signoff sim signoff/lowbiq.toml comparator --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold -j 2`).
+`CODE_OFFSET` now covers the delay from the clock's edge to the instant the comparator samples `out`, and the half step by which a search without a tie lands under the crossing. It no longer covers `vc`'s charge, the large-signal shift or the dead band. That delay is the clock leaf (the `clkbuf_4` that the `whole` bench puts in front of the core, read from `v(clk)` against the tone in its runs) and the comparator's `aperture_ps` (`signoff sim signoff/lowbiq.toml comparator --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold -j 2`).
 
 Sampled late by t, the lag read at 20 MHz is short by 2 pi 20 MHz t, 0.72 degrees per 100 ps. The low-pass lag turns by 2Q radians per unit of f/f0 at f0, so f0 lands low by 0.628% per 100 ps divided by Q. Solving the lag of the second-order low-pass exactly gives 0.626% per 100 ps at Q = 1. The step per code is read from f0 against code on the extracted core (`signoff sim signoff/datasheet/lowbiq.toml datasheet_codes --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold -j 2`) between the two codes either side of 20 MHz. Q is the `whole` bench's.
 
