@@ -218,3 +218,18 @@ The fourth review read the landed core, its layout, the model and the controller
      - Severity
      - Fix or reason for none
      - Test or run
+   * - W5
+     - Before ``CODE_OFFSET`` the code found put f0 from 2.6% low (``ss_low_rc_cold``) to 6.5% low (ss_cold). Two codes centred a spread made of the aperture delay, ``cal_shift`` and the dead band, and a pair reading (1, 1) or (0, 0) kept the trial bit, which raised the code by about 0.5% of f0 per mV of decision mean.
+     - serious
+     - A tie ends the search at the tied code, and each trial's first pair, which fires as the bootstrap plates return, is not counted. ``CODE_OFFSET`` stays 2, now worked out beside it from the clock leaf and ``aperture_ps``, 234 to 516 ps or 0.66 to 2.26 codes with 1.5 in the middle, plus the half step by which a search without a tie lands under the crossing. The delay alone rounds to 1 or 2, and 1 would have put ss_cold under 19 MHz. Deciding on the held difference of the two samples, the plan's fallback, was not taken here (note on the calibration decision).
+     - ``make logic-cases`` and the locked ``logic`` bench, 25 cases in Icarus and Verilator: the two dead-band cases of +5 and -5 mV now both land on code 32, in the band's middle half, where the old rule gave 33, and three cases run the shipped offset. ``whole`` prints ``first_pair_mean_mv`` beside ``decision_mean_mv``. The f0 rows and the stretch row ``f0_tight`` in ``signoff run signoff/lowbiq.toml``.
+   * - W6
+     - On a fresh clone with an empty HOME, ``make whole``, the README's first command, stopped with no file ``build/layout/lowbiq_core.gds``, because the target built the controller alone. CI ran ``make test``, which builds the layout first, so it never saw this.
+     - serious
+     - ``make whole`` builds the layout and the DAC's netlist with the controller, and ``.ci/run`` runs ``make whole`` and then ``make test`` on its clean checkout.
+     - ``.ci/run`` on a fresh clone with an empty HOME.
+   * - W7
+     - ``doc/crossings.tcl`` read the configurations by pattern and judged the block benches itself, against ranges taken from the five corners, so its block verdicts were the project's own and not signoff's.
+     - minor
+     - The block figures are rows of ``signoff/crossings/lowbiq.toml``, each with a bound that says what the filter needs of the block, and ``make crossings`` runs ``signoff run`` on that configuration. The page is written from signoff's ``report.json`` alone, read with tcllib's ``json``.
+     - ``make crossings`` (Range crossings). ``tests/measure/crossings.test`` gives the page's script a report with a met and a missed row in both orders, a missing, a garbled and an empty report, and a row without its status.
