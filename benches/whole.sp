@@ -19,9 +19,9 @@ bibias vdd ibias i=20u*(temper+273.15)/300.15
 
 * CONTROLLER SUPPLY CURRENT
 * The controller's logic is not simulated, so its current after cal_done is added to the power figures.
-* 208.2 uW at tt and 80 MHz is report_power on the routed controller in the flow bench (make flow), with
-* only the clock running, which is 115.7 uA at 1.8 V.
-.csparam controller_current=115.7u
+* 215.3 uW at tt and 80 MHz is report_power on the routed controller in the flow bench (make flow), with
+* only the clock running, which is 119.6 uA at 1.8 V.
+.csparam controller_current=119.6u
 
 * LOW-PASS TIE WITH THE CALIBRATION SINE
 vin1 in1 0 0 ac 0

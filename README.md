@@ -49,11 +49,11 @@ Records too long for CI run on the model with `make model-records` and are writt
 
 ## Controller
 
-`rtl/lowbiq_cal.sv` is synthesised and routed by the stock OpenROAD flow on sky130hd at 80 MHz. The locked `flow` bench (`benches/flow.tcl`, with `flow/config.mk` and `flow/lowbiq_cal.sdc`) runs it in a folder of its own with the slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`) Liberty and a 5% derate in the SDC, then times the routed design with its parasitics at both corners and reports its power at typical. The kit has no Liberty at 1.71 V and 85 C, so the slow corner is the next slower one. The controller is 341 cells, 39 of them registers.
+`rtl/lowbiq_cal.sv` is synthesised and routed by the stock OpenROAD flow on sky130hd at 80 MHz. The locked `flow` bench (`benches/flow.tcl`, with `flow/config.mk` and `flow/lowbiq_cal.sdc`) runs it in a folder of its own with the slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`) Liberty and a 5% derate in the SDC, then times the routed design with its parasitics at both corners and reports its power at typical. The kit has no Liberty at 1.71 V and 85 C, so the slow corner is the next slower one. The controller has 40 registers.
 
-The locked `logic` bench (`benches/logic.tcl`) runs the controller's 20 cases around a behavioural filter and comparator in Icarus and again in Verilator from the same sources, and then the Icarus reset test, which counts every output bit that is unknown after reset (note on the logic bench).
+The locked `logic` bench (`benches/logic.tcl`) runs the controller's 25 cases around a behavioural filter and comparator in Icarus and again in Verilator from the same sources, and then the Icarus reset test, which counts every output bit that is unknown after reset (note on the logic bench).
 
-The controller's power after `cal_done` is 208.2 uW at tt, 115.7 uA at 1.8 V, with only the clock running. The `whole` bench adds that current to the analog supplies' for `power_mw` (note on the controller's layout, timing and power).
+The controller's power after `cal_done` is 215.3 uW at tt, 119.6 uA at 1.8 V, with only the clock running. The `whole` bench adds that current to the analog supplies' for `power_mw` (note on the controller's layout, timing and power).
 
 ## Planted faults
 
@@ -64,7 +64,7 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy, and 
 | `vcr_without_deep_nwell`, the vcr drawn without its deep n-well | layout | `signoff/core.toml` | LVS, `vcm` shorted to the substrate |
 | `buffer_well_on_vdd`, XM5's well on vdd in layout and schematic alike | circuit | `signoff/core.toml` | `core_f0`, 12.35 MHz at ss_cold |
 | `vcr_narrow`, the vcr drawn and netlisted 14 um wide | circuit, moves the model's R_MOS by 14.5% at tt | `signoff/lowbiq.toml` | `span_high`, 23.47 MHz at ss_hot |
-| `pair_second_decision_not_inverted`, the vote compares only the low bit of the quadrant | logic | `signoff/lowbiq.toml` | `logic_bench`, 15 of the 20 cases fail in each simulator |
+| `pair_second_decision_not_inverted`, the vote compares only the low bit of the quadrant | logic | `signoff/lowbiq.toml` | `logic_bench`, 20 of the 25 cases fail in each simulator |
 
 ## Results
 
@@ -101,9 +101,9 @@ The corners are the five of the locked limits (tt at 1.8 V and 27 C, ss at 1.71 
 
 The span is a schematic row in the specification. We hold it on the extracted core, which reads about 6% lower, and the vcr is 16 um wide so that code 63 still reaches 24 MHz at ss_hot (note on the span on the extracted core).
 
-Calibration takes 152 cycles of the 80 MHz clock rather than the plan's 136. The first two trials keep the vc bridge closed for 12 cycles while the DAC settles from its largest steps, and the bridge holds vc on the final code for 8 cycles before `cal_done` rises. The controller adds two codes to the code it finds, 3 to 4% of f0 on the extracted core, for the comparator's aperture delay and the few millivolts that vc carries above the DAC during the trials (note on f0 landing low on the extracted core).
+Calibration takes 152 cycles of the 80 MHz clock rather than the plan's 136. The first two trials keep the vc bridge closed for 12 cycles while the DAC settles from its largest steps, and the bridge holds vc on the final code for 8 cycles before `cal_done` rises. Each trial counts its last two decision pairs, since the first fires as the bootstrap plates return, and a trial that ties ends the search at its code. The controller adds two codes to the code it finds. The clock leaf and the comparator's aperture delay cost 0.7 to 2.3 codes over the corners, 1.5 in the middle, and a search without a tie lands half a step under the crossing (note on the calibration decision).
 
-Power is averaged over four tone periods after `cal_done`, with the 100 mV calibration tone still on. The controller's logic is not simulated, so the bench adds the 115.7 uA that the flow's power report gives for it after `cal_done`. With the tone stopped the same sum reads 1.05 mW at tt (`power_idle_mw`, a figure no row holds).
+Power is averaged over four tone periods after `cal_done`, with the 100 mV calibration tone still on. The controller's logic is not simulated, so the bench adds the 119.6 uA that the flow's power report gives for it after `cal_done`. With the tone stopped the same sum reads 1.05 mW at tt (`power_idle_mw`, a figure no row holds).
 
 Two of our own rows are open. `cal_shift` misses at `ss_low_rc_cold`, where the inverting buffer compresses more than the class AB pair expands, with 3.11% on the extracted core (note on the calibration point against the small-signal f0). f0 still lands at 20.51 MHz there. `bootstrap_charge` misses at ff_cold with 6.60 mV and at ff_hot with 5.09 mV. There the figure rose with the class AB stage and the lvt plate switches, while f0 after calibration is 20.01 and 20.07 MHz, and most of it at ff_cold is the channel's even harmonic, which the bootstrap carries onto `vc` by design, rather than charge (note on bootstrap charge at the fast corners, with three recorded attempts). At ff_cold it already missed on the schematic. At ff_hot the schematic reads 3.93 mV, and the wiring that the layout adds around `vc` makes up the rest (note on the bridge's complement next to `vc`).
 

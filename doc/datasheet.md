@@ -79,7 +79,7 @@ Calibration runs with the filter tied as a low-pass. The steps are:
 
 1. Apply `vcm`, `ibias` and the 80 MHz clock. Drive `vin2` with vcm + 100 mV sin(2 pi 20 MHz t), phase-locked to the clock with four rising edges per tone period, one on each zero crossing and peak.
 2. Hold `cal_en` high and release `rst_n`. A two-stage synchroniser follows the release.
-3. For the first 16 cycles the comparator fires on every clock edge, and the controller finds the two edges where `out` crosses `vcm` when f0 is 20 MHz. Six trials, one for each bit from the most significant, follow, each with the `vc` bridge closed while the trial code settles and then three pairs of decisions. The controller adds two codes to the code it finds, for the comparator's aperture delay and the few millivolts that `vc` carries above the DAC during the trials.
+3. For the first 16 cycles the comparator fires on every clock edge, and the controller finds the two edges where `out` crosses `vcm` when f0 is 20 MHz. Six trials, one for each bit from the most significant, follow, each with the `vc` bridge closed while the trial code settles and then three pairs of decisions, of which the last two are counted. A trial whose two pairs tie ends the search at its code. The controller adds two codes to the code it finds, for the comparator's sampling delay and the half step by which the search lands under the crossing.
 4. `cal_done` rises 1.92 us after `rst_n` at tt, 152 clock cycles plus the synchroniser. The comparator is then disabled, the bridge is open and `code` holds the result.
 5. Retie the inputs for the wanted response.
 
@@ -168,7 +168,7 @@ The breakdown is taken at tt and code 30 from a testbench that builds the core f
 | Kit cells at the code and control pins | 0.1 uA | 0.0 uA | 0.0 uA |
 | Kit clock buffer on `clk` | 1.9 uA | 1.9 uA | 1.9 uA |
 | Total without the controller | 1.047 mW | 0.991 mW | 0.837 mW |
-| Controller logic, from the flow's power report | | 115.7 uA | 115.7 uA |
+| Controller logic, from the flow's power report | | 119.6 uA | 119.6 uA |
 | Total with the controller | | 1.199 mW | 1.045 mW |
 
 `signoff sim signoff/datasheet/lowbiq.toml datasheet_power --corner tt --at code=30` (schematic), figures `*_calibration_ua`, `*_tone_ua`, `*_idle_ua` and `power_*_mw`.
@@ -177,7 +177,7 @@ The VDIBA's class AB stage draws 86 uA more with the calibration tone than witho
 
 The extracted core agrees with these figures within 1%. The analog supply's share of the sum (VDIBA, bias, DAC, comparator and switches) is 0.988 mW after calibration with the tone on and 0.834 mW idle. The whole circuit draws 0.996 mW (`power_analog_mw`) and 0.841 mW (`power_idle_mw` less the controller's current that the testbench adds) in the same states, from `signoff sim signoff/lowbiq.toml whole --corner tt --samples 0` (extracted).
 
-The controller's logic is not simulated in the testbenches. Its current is `current_ua` of the `flow` bench, `report_power` at tt on the routed controller with its parasitics at 80 MHz, with every input static and every register holding as after `cal_done`, so that only the clock toggles. It is 208.2 uW, 126 uW in the registers' clock pins and 82 uW in the clock tree, and `whole` adds it to `power_mw` and `power_idle_mw`. During calibration the controller's registers also switch, which the report does not cover. The controller has no clock gate, so it draws this for as long as `clk` runs.
+The controller's logic is not simulated in the testbenches. Its current is `current_ua` of the `flow` bench, `report_power` at tt on the routed controller with its parasitics at 80 MHz, with every input static and every register holding as after `cal_done`, so that only the clock toggles. It is 215.3 uW, and `whole` adds it to `power_mw` and `power_idle_mw`. During calibration the controller's registers also switch, which the report does not cover. The controller has no clock gate, so it draws this for as long as `clk` runs.
 
 ## Model
 
