@@ -14,6 +14,13 @@ foreach amplitude {10 30 100} {
     lassign [tone::window $times [dict get $columns v(vin2)] [expr {$stop - 200e-9}] $stop] t input
     foreach {name node} {vcr v(out) linear v(out_linear)} {
         lassign [tone::window $times [dict get $columns $node] [expr {$stop - 200e-9}] $stop] t output
-        puts [format "lag_%s_%dmv_deg = %.3f" $name $amplitude [tone::lag $t $input $output 20e6]]
+        set lag($name,$amplitude) [tone::lag $t $input $output 20e6]
+        puts [format "lag_%s_%dmv_deg = %.3f" $name $amplitude $lag($name,$amplitude)]
     }
+}
+
+# GROWTH OF THE LAG
+# About 1.2 degrees is 1% of f0 near Q = 1
+foreach name {vcr linear} {
+    puts [format "lag_%s_shift_deg = %.3f" $name [expr {$lag($name,100) - $lag($name,10)}]]
 }

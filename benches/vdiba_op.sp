@@ -49,6 +49,16 @@ echo "input_ua = $&input"
 echo "ota_ua = $&ota"
 echo "buffer_ua = $&buffer"
 
+* BUFFER CURRENT AGAINST IBIAS
+* M5 is fifteen replicas, and the replica's sink copies the ibias diode
+let reference = 1e6*@m.xbias.xmb1.msky130_fd_pr__nfet_01v8[id]
+let target = 15*reference
+let buffer_error = 100*(buffer/target - 1)
+let sink = 1000*(v(vb5) - @m.xbias.xmb5.msky130_fd_pr__nfet_01v8[vdsat])
+echo "buffer_target_ua = $&target"
+echo "buffer_error_pct = $&buffer_error"
+echo "sink_headroom_mv = $&sink"
+
 * TRANSCONDUCTANCE AND FOLLOWER PEAKING
 * the follower from vn to XM1's source, against its own gain at 1 MHz
 ac dec 20 1meg 5g
