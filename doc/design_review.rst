@@ -218,6 +218,26 @@ The fourth review read the landed core, its layout, the model and the controller
      - Severity
      - Fix or reason for none
      - Test or run
+   * - W1
+     - ss_cold: M5's gate, the drain of the replica sink XMB5, sits 5 mV above the sink's saturation voltage. The buffer carries 200 uA where fifteen times ``ibias`` is 233 uA, 14% short, so its current is set by headroom where compression is worst.
+     - serious
+     - Open. The push-pull stage below repeats the ``ibias`` diode's fingers in every sink and made the diode an lvt device in weak inversion, which brought ss_cold within 1% of its target on the schematic, but its replicas run at unequal drain voltages and the fast corners read up to 12.5% over (X7). The stage is not merged.
+     - ``vdiba_op`` prints ``buffer_target_ua``, ``buffer_error_pct`` and ``sink_headroom_mv``: -14.2% and 5.4 mV at ss_cold, +4.0% and 167 mV at tt (``signoff sim signoff/lowbiq.toml vdiba_op --corner tt,ss_cold``). The crossings' rows ``buffer_current`` and ``buffer_sink_headroom`` (Range crossings).
+   * - W2
+     - The class AB pair is sized to expand as much as the inverting buffer compresses, so the calibration point holds by balancing two errors, and ``cal_shift_pct`` reads 3.1% at ``ss_low_rc_cold`` on the extracted core.
+     - serious
+     - Open. A push-pull buffer of two matched pairs with the OTA sized for linearity was drawn up and reviewed (X1 to X10), and is not merged. With an ideal linear VDIBA in place of ours, ``whole`` on the schematic gives ``cal_shift_pct`` of -2.59% at tt and -3.92% at ff_hot, so the vcr's own expansion alone lies outside the row's 2% and the gate feed must change with the buffer (note on the push-pull buffer).
+     - ``whole`` prints ``cal_shift_pct`` and the project's ``cal_shift`` row holds it, open in ``signoff/pending``. ``swing`` prints ``lag_vcr_shift_deg``, judged at the crossings by ``swing_growth``.
+   * - W3
+     - tt: ``power_mw`` is 1.21 mW with the 100 mV calibration tone and 1.39 mW with a 150 mV tone, over the specification's 1.3 mW, because M6's current swings from 15 to 1216 uA.
+     - serious
+     - Open, with W2. The push-pull stage read 1.24 and 1.46 mW on the schematic (X9).
+     - ``whole`` prints ``power_150mv_mw`` beside ``power_mw`` and ``power_idle_mw``.
+   * - W4
+     - Band-reject notch 17.4 dB at ff_hot, against the stretch row's 30 dB, made of four residues of one sign: M5's gate following ``wn`` through XCB5's corner near 50 MHz, the 50 Ohm sources, the conductance at ``z`` and the bootstrap capacitors across R.
+     - serious
+     - Each residue was measured alone on both netlists at the six corners. Holding M5's gate is worth 6.6 to 9.0 dB on the extracted core, the sources 3.7 to 49 dB, the conductance at ``z`` 1.9 to 2.4 dB, and the plates with the vcr's gate 2.3 to 3.4 dB. No change in the gate feed deepened the notch without raising ``cal_shift_pct``, ``vc_decision_mv`` or lowering the span, and the gate's hold belongs to the buffer's redesign. With M5's gate held the top of the span at ss_hot falls from 24.29 to 22.67 MHz, which the redesign must win back (note on the notch's residues).
+     - ``whole`` prints ``notch_db`` at every corner, 17.4 to 24.8 dB on the extracted core. The stretch row ``notch``.
    * - W5
      - Before ``CODE_OFFSET`` the code found put f0 from 2.6% low (``ss_low_rc_cold``) to 6.5% low (ss_cold). Two codes centred a spread made of the aperture delay, ``cal_shift`` and the dead band, and a pair reading (1, 1) or (0, 0) kept the trial bit, which raised the code by about 0.5% of f0 per mV of decision mean.
      - serious
@@ -233,3 +253,68 @@ The fourth review read the landed core, its layout, the model and the controller
      - minor
      - The block figures are rows of ``signoff/crossings/lowbiq.toml``, each with a bound that says what the filter needs of the block, and ``make crossings`` runs ``signoff run`` on that configuration. The page is written from signoff's ``report.json`` alone, read with tcllib's ``json``.
      - ``make crossings`` (Range crossings). ``tests/measure/crossings.test`` gives the page's script a report with a met and a missed row in both orders, a missing, a garbled and an empty report, and a row without its status.
+
+Review of the push-pull buffer
+------------------------------
+
+A stage that replaces the inverting buffer was drawn up on the schematic: two matched pairs on ``wn``, a pfet pair as before (XM6 common source on ``z``, XM5 a follower) and an nfet pair (XM6N common source on a rail held by a flipped voltage follower, XM5N a follower in an isolated p-well on ``wn``), each pair carrying one current so that its gain is -1, with the followers' conductances adding as a class AB pair. The OTA's pair ran at higher density for a gm that holds at the calibration swing. A reader who had no part in the stage got the specification, the plan and the stage's cells, and ran the project's benches on the schematic with decks of their own beside them. Those decks stayed in the reader's build folder and are not part of the project. The reader saw the cells at one point of their sizing, slightly before the sizes of the note on the push-pull buffer. No finding is fixed, and the stage is not merged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - X1
+     - ``ss_low_rc_cold``: f0 after calibration 21.46 MHz, outside 19 to 21 MHz. ``out`` sits 8.75 mV above vcm at the decision edges, 3.6 mV of it rectified by the OTA (X5).
+     - serious
+     - Open. Remove the OTA's rectification, then bring the vcr's even-order residue under the plan's 3 mV or decide on the difference of the two samples.
+     - ``signoff sim signoff/lowbiq.toml whole --corner ss_low_rc_cold --schematic --samples 0`` on the stage's cells.
+   * - X2
+     - ff_cold: Q 1.428 against 1.33, and the loop's phase margin 38.4 degrees at ff_cold and 39.2 at ``ss_low_rc_cold`` against 40. The OTA's gm is 765 uS at tt and 827 uS at ff_cold, 15 to 28% over its ``ibias`` ratio.
+     - serious
+     - Open. Bring gm to 600 to 650 uS at tt.
+     - ``loop`` at the six corners and ``whole`` at ff_cold, on the schematic.
+   * - X3
+     - ff_cold: ``cal_shift_pct`` -2.95%, outside 2%. The VDIBA alone adds 2.2 degrees of lag at 100 mV with a linear resistor, and the vcr's expansion takes away 3.7 degrees.
+     - serious
+     - Open, with W2.
+     - ``whole`` and ``swing`` at ff_cold on the schematic.
+   * - X4
+     - tt and ss_cold, 20 mismatch samples: the OTA's offset has a sigma of 3.1 and 3.2 mV and reaches 7.0 and 7.4 mV, against the plan's 3 mV for every random offset together. The follower pair XMF1 and XMF2 at 5 um by 1 um weighs most.
+     - serious
+     - Open. Four times the area of the followers and the pair at the same density, and a longer mirror.
+     - The reader's mismatch operating-point deck.
+   * - X5
+     - ss_cold: the follower sinks XMS1 and XMS2 fall 97 mV under saturation at the 100 mV tone's peak and 213 mV at 150 mV, and the OTA rectifies the tone by 3.1 to 3.25 mV at ``out``.
+     - serious
+     - Open. Wider sinks, or a smaller class AB peak ratio.
+     - The reader's swing decks.
+   * - X6
+     - ff_hot: the rail's follower XMRA sits 85 mV in triode at rest, its loop gain at 20 MHz falls to 5.6 dB and the rail's impedance rises to 196 Ohm, so the buffer's gain with ``wn`` open falls to 0.755.
+     - serious
+     - Open. Keep XMRB's gate above the rail by XMRA's saturation voltage at every corner.
+     - ``vdiba_op`` at ff_hot (loaded buffer gain 0.717) and the reader's rail decks.
+   * - X7
+     - Every corner: the two pairs carry unequal currents and a current circulates between them, 15 to 31 uA, because the replica sinks run at unequal drain voltages (6.85 uA at 0.10 V against 8.25 uA at 0.87 V at ss_cold), and XMPN sits in triode at ss_cold and ss_hot. The buffer's gain runs from 0.985 to 1.053.
+     - serious
+     - Open. Equal drain voltages for the replica sinks, and room for XMPN.
+     - The reader's bias operating-point deck.
+   * - X8
+     - The layout did not yet draw the new devices, so the extracted core would have simulated the old stage and the core's LVS would fail.
+     - serious
+     - The stage is not merged.
+     - ``signoff run signoff/core.toml``.
+   * - X9
+     - tt: 1.241 mW with the 100 mV tone and 1.455 mW with a 150 mV tone, the supply current of the stage growing with the square of the tone.
+     - minor
+     - Open, with X7.
+     - ``whole`` at tt on the schematic, ``power_mw`` and ``power_150mv_mw``.
+   * - X10
+     - The stage's description given to the reader did not match its cells in several sizes and currents.
+     - minor
+     - The note on the push-pull buffer gives the cells' sizes.
+     - Reading the note against the cells.
