@@ -236,7 +236,7 @@ The fourth review read the landed core, its layout, the model and the controller
    * - W4
      - Band-reject notch 17.4 dB at ff_hot, against the stretch row's 30 dB, made of four residues of one sign: M5's gate following ``wn`` through XCB5's corner near 50 MHz, the 50 Ohm sources, the conductance at ``z`` and the bootstrap capacitors across R.
      - serious
-     - Each residue was measured alone on both netlists at the six corners. Holding M5's gate is worth 6.6 to 9.0 dB on the extracted core, the sources 3.7 to 49 dB, the conductance at ``z`` 1.9 to 2.4 dB, and the plates with the vcr's gate 2.3 to 3.4 dB. No change in the gate feed deepened the notch without raising ``cal_shift_pct``, ``vc_decision_mv`` or lowering the span, and the gate's hold belongs to the buffer's redesign. With M5's gate held the top of the span at ss_hot falls from 24.29 to 22.67 MHz, which the redesign must win back (note on the notch's residues).
+     - Each residue was measured alone on both netlists at the six corners. Holding M5's gate is worth 6.6 to 9.0 dB on the extracted core, the sources 4.5 to 48.7 dB, the conductance at ``z`` 1.9 to 2.4 dB, and the plates with the vcr's gate 2.3 to 3.3 dB. No change in the gate feed deepened the notch without raising ``cal_shift_pct``, ``vc_decision_mv`` or lowering the span, and the gate's hold belongs to the buffer's redesign. With M5's gate held the top of the span at ss_hot falls from 24.29 to 22.67 MHz, which the redesign must win back (note on the notch's residues).
      - ``whole`` prints ``notch_db`` at every corner, 17.4 to 24.8 dB on the extracted core. The stretch row ``notch``.
    * - W5
      - Before ``CODE_OFFSET`` the code found put f0 from 2.6% low (``ss_low_rc_cold``) to 6.5% low (ss_cold). Two codes centred a spread made of the aperture delay, ``cal_shift`` and the dead band, and a pair reading (1, 1) or (0, 0) kept the trial bit, which raised the code by about 0.5% of f0 per mV of decision mean.
