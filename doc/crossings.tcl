@@ -48,6 +48,26 @@ proc crossings::rows {report} {
     return $rows
 }
 
+# Stretch rows gate nothing, so signoff gives them no item, only their worst figure.
+proc crossings::stretch_rows {report rows} {
+    set judged [lmap row $rows {lindex $row 0}]
+    set stretch {}
+    if {![dict exists $report checks spec figures]} {
+        return {}
+    }
+    dict for {key figure} [dict get $report checks spec figures] {
+        set name [regsub {^spec\.} $key {}]
+        if {$name in $judged} {
+            continue
+        }
+        if {![dict exists $figure value] || ![string is double -strict [dict get $figure value]]} {
+            error "figure $key has no value"
+        }
+        lappend stretch [list $name [dict get $figure value]]
+    }
+    return $stretch
+}
+
 proc crossings::result {status} {
     switch -- $status {
         pass    {return met}
@@ -116,12 +136,20 @@ proc crossings::page {report seconds} {
 
     append page "Results\n-------\n\n"
     append page "Each row below is signoff's judgement over the eleven corners, with its worst figure and where it\n"
-    append page "was found, in signoff's words. Stretch rows gate nothing. The rows that hold at tt alone are judged\n"
-    append page "at tt alone here too.\n\n"
+    append page "was found, in signoff's words. The rows that hold at tt alone are judged at tt alone here too.\n"
+    append page "Stretch rows gate nothing, and signoff gives only their worst figure, listed after the table.\n\n"
     append page [list_table {Row Result {signoff's reading}} [lmap row $rows {
         lassign $row name status text
         list ``$name`` [result $status] $text
     }]]
+    set stretch [stretch_rows $report $rows]
+    if {[llength $stretch]} {
+        append page "\nThe stretch rows' worst figures over the eleven corners:\n\n"
+        foreach row $stretch {
+            lassign $row name value
+            append page "- ``$name``, [format %.4g $value]\n"
+        }
+    }
     append page "\nThe run's verdict was ``[dict get $report verdict]``.\n\n"
 
     append page "Misses\n------\n\n"

@@ -47,6 +47,17 @@ test page-clean {a run with every row met says so} -body {
     string match "*Every row was met at every corner and crossing.*" $page
 } -result 1
 
+test page-stretch {a figure without an item is a stretch row and is listed with its worst figure, not as a miss} -body {
+    set path [makeFile {{"verdict": "FAIL", "checks": {"spec": {"items": [{"name": "f0", "status": "pass", "text": "20 MHz"}], "figures": {"spec.f0": {"value": 20.0}, "spec.notch": {"value": 17.3649}}}}}} stretch.json]
+    set page [crossings::page [crossings::read_report $path] ""]
+    list [string match "*- ``notch``, 17.36\n*" $page] [string match "*Every row was met*" $page]
+} -result {1 1}
+
+test page-stretch-garbled {a stretch figure without a value fails} -body {
+    set path [makeFile {{"verdict": "FAIL", "checks": {"spec": {"items": [{"name": "f0", "status": "pass", "text": "20 MHz"}], "figures": {"spec.notch": {"recorded": false}}}}}} nostretch.json]
+    crossings::page [crossings::read_report $path] ""
+} -returnCodes error -result {figure spec.notch has no value}
+
 # INPUTS THAT MUST FAIL
 test report-missing {no report is an error, not an empty page} -body {
     crossings::read_report [file join [temporaryDirectory] none.json]
