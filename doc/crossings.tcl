@@ -126,8 +126,9 @@ proc crossings::page {report seconds} {
 
     append page "Running\n-------\n\n"
     append page "``make crossings`` runs\n\n::\n\n    signoff run $config --only spec\n\n"
-    append page "which writes ``$folder/report.json``, and then this page from that report alone. The spec\n"
-    append page "check is the only one run, so signoff's verdict is partial by design.\n"
+    append page "which writes ``$folder/report.json``, and then this page from that report alone. Only the spec\n"
+    append page "check runs, so the verdict is at best partial, and it fails when a row that the pending list does\n"
+    append page "not hold is missed, as the block rows here can be.\n"
     if {$seconds ne ""} {
         append page [format "The last ``make crossings`` took %d min %02d s of wall time.\n" \
             [expr {$seconds / 60}] [expr {$seconds % 60}]]
