@@ -230,5 +230,18 @@ echo "power_idle_mw = $&power_idle_mw"
 
 linearize v(out)
 wrdata whole_distortion.txt v(out)
+
+* POWER WITH A 150 MV TONE
+* The same sum as power_mw, at the found code through the controller as in the distortion run, with the
+* calibration tone raised to 150 mV. The supply current settles within 200 ns, and the window is the four
+* tone periods after that.
+setplot tran1
+alter @vin2[sin] = [ 0 0.15 20meg 0 ]
+save i(vdd) i(vddd)
+tran 100p 400n 0 250p
+meas tran loud_analog_ua avg i(vdd) from=200n to=400n
+meas tran loud_cells_ua avg i(vddd) from=200n to=400n
+let power_150mv_mw = (-loud_analog_ua - loud_cells_ua + controller_current)*tran1.supply*1e3
+echo "power_150mv_mw = $&power_150mv_mw"
 .endc
 .end
