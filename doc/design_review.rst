@@ -221,22 +221,22 @@ The fourth review read the landed core, its layout, the model and the controller
    * - W1
      - ss_cold: M5's gate, the drain of the replica sink XMB5, sits 5 mV above the sink's saturation voltage. The buffer carries 200 uA where fifteen times ``ibias`` is 233 uA, 14% short, so its current is set by headroom where compression is worst.
      - serious
-     - Open. The push-pull stage below repeats the ``ibias`` diode's fingers in every sink and made the diode an lvt device in weak inversion, which brought ss_cold within 1% of its target on the schematic, but its replicas run at unequal drain voltages and the fast corners read up to 12.5% over (X7). The stage is not merged.
+     - Open. The push-pull stage below repeats the ``ibias`` diode's fingers in every sink and made the diode an lvt device in weak inversion, which brought ss_cold within 1% of its target with 36 mV on the sink, but its replicas run at unequal drain voltages and tt and the fast corners read 7.4 to 12.5% over (X7). The stage is not merged, because it lost the span's top (note on the push-pull buffer).
      - ``vdiba_op`` prints ``buffer_target_ua``, ``buffer_error_pct`` and ``sink_headroom_mv``: -14.2% and 5.4 mV at ss_cold, +4.0% and 167 mV at tt (``signoff sim signoff/lowbiq.toml vdiba_op --corner tt,ss_cold``). The crossings' rows ``buffer_current`` and ``buffer_sink_headroom`` (Range crossings).
    * - W2
      - The class AB pair is sized to expand as much as the inverting buffer compresses, so the calibration point holds by balancing two errors, and ``cal_shift_pct`` reads 3.1% at ``ss_low_rc_cold`` on the extracted core.
      - serious
-     - Open. A push-pull buffer of two matched pairs with the OTA sized for linearity was drawn up and reviewed (X1 to X10), and is not merged. With an ideal linear VDIBA in place of ours, ``whole`` on the schematic gives ``cal_shift_pct`` of -2.59% at tt and -3.92% at ff_hot, so the vcr's own expansion alone lies outside the row's 2% and the gate feed must change with the buffer (note on the push-pull buffer).
+     - Open. A push-pull buffer of two matched pairs with the OTA sized for linearity was drawn up, drawn in layout and reviewed (X1 to X10). On the extracted core it read ``cal_shift_pct`` from -1.82 to 2.30%, but code 63 reached only 22.22 MHz at ss_hot and f0 landed at 21.04 MHz at ff_hot, two locked rows that this tree meets, so it is not merged. With an ideal linear VDIBA in place of ours, ``whole`` on the schematic gives ``cal_shift_pct`` of -2.59% at tt and -3.92% at ff_hot, so the vcr's own expansion alone lies outside the row's 2% and the gate feed must change with the buffer (note on the push-pull buffer).
      - ``whole`` prints ``cal_shift_pct`` and the project's ``cal_shift`` row holds it, open in ``signoff/pending``. ``swing`` prints ``lag_vcr_shift_deg``, judged at the crossings by ``swing_growth``.
    * - W3
      - tt: ``power_mw`` is 1.21 mW with the 100 mV calibration tone and 1.39 mW with a 150 mV tone, over the specification's 1.3 mW, because M6's current swings from 15 to 1216 uA.
      - serious
-     - Open, with W2. The push-pull stage read 1.24 and 1.46 mW on the schematic (X9).
+     - Open, with W2. The push-pull stage read 1.217 and 1.417 mW on the extracted core, because its followers in weak inversion draw more with the swing.
      - ``whole`` prints ``power_150mv_mw`` beside ``power_mw`` and ``power_idle_mw``.
    * - W4
      - Band-reject notch 17.4 dB at ff_hot, against the stretch row's 30 dB, made of four residues of one sign: M5's gate following ``wn`` through XCB5's corner near 50 MHz, the 50 Ohm sources, the conductance at ``z`` and the bootstrap capacitors across R.
      - serious
-     - Each residue was measured alone on both netlists at the six corners. Holding M5's gate is worth 6.6 to 9.0 dB on the extracted core, the sources 4.5 to 48.7 dB, the conductance at ``z`` 1.9 to 2.4 dB, and the plates with the vcr's gate 2.3 to 3.3 dB. No change in the gate feed deepened the notch without raising ``cal_shift_pct``, ``vc_decision_mv`` or lowering the span, and the gate's hold belongs to the buffer's redesign. With M5's gate held the top of the span at ss_hot falls from 24.29 to 22.67 MHz, which the redesign must win back (note on the notch's residues).
+     - Each residue was measured alone on both netlists at the six corners. Holding M5's gate is worth 6.6 to 9.0 dB on the extracted core, the sources 4.5 to 48.7 dB, the conductance at ``z`` 1.9 to 2.4 dB, and the plates with the vcr's gate 2.3 to 3.3 dB. No change in the gate feed deepened the notch without raising ``cal_shift_pct``, ``vc_decision_mv`` or lowering the span, and the gate's hold belongs to the buffer's redesign. The push-pull stage, whose gates had about 3 pF each, read 27.2 to 50.5 dB on the extracted core. With M5's gate held the top of the span at ss_hot falls from 24.29 to 22.67 MHz, which the redesign must win back (note on the notch's residues).
      - ``whole`` prints ``notch_db`` at every corner, 17.4 to 24.8 dB on the extracted core. The stretch row ``notch``.
    * - W5
      - Before ``CODE_OFFSET`` the code found put f0 from 2.6% low (``ss_low_rc_cold``) to 6.5% low (ss_cold). Two codes centred a spread made of the aperture delay, ``cal_shift`` and the dead band, and a pair reading (1, 1) or (0, 0) kept the trial bit, which raised the code by about 0.5% of f0 per mV of decision mean.
