@@ -103,11 +103,13 @@ The span is a schematic row in the specification. We hold it on the extracted co
 
 Calibration takes 152 cycles of the 80 MHz clock rather than the plan's 136. The first two trials keep the vc bridge closed for 12 cycles while the DAC settles from its largest steps, and the bridge holds vc on the final code for 8 cycles before `cal_done` rises. Each trial counts its last two decision pairs, since the first fires as the bootstrap plates return, and a trial that ties ends the search at its code. The controller adds two codes to the code it finds. The clock leaf and the comparator's aperture delay cost 0.7 to 2.3 codes over the corners, 1.5 in the middle, and a search without a tie lands half a step under the crossing (note on the calibration decision).
 
-Power is averaged over four tone periods after `cal_done`, with the 100 mV calibration tone still on. The controller's logic is not simulated, so the bench adds the 119.6 uA that the flow's power report gives for it after `cal_done`. With the tone stopped the same sum reads 1.05 mW at tt (`power_idle_mw`, a figure no row holds).
+Power is averaged over four tone periods after `cal_done`, with the 100 mV calibration tone still on. The controller's logic is not simulated, so the bench adds the 119.6 uA that the flow's power report gives for it after `cal_done`. With the tone stopped the same sum reads 1.05 mW at tt (`power_idle_mw`, a figure no row holds). With a 150 mV tone at the found code it reads 1.41 mW (`power_150mv_mw`, which no row holds either), over the specification's 1.3 mW, because the buffer's M6 draws more with the swing. We list that as open with the buffer.
 
 Two of our own rows are open. `cal_shift` misses at `ss_low_rc_cold`, where the inverting buffer compresses more than the class AB pair expands, with 3.11% on the extracted core (note on the calibration point against the small-signal f0). f0 still lands at 20.51 MHz there. `bootstrap_charge` misses at ff_cold with 6.60 mV and at ff_hot with 5.09 mV. There the figure rose with the class AB stage and the lvt plate switches, while f0 after calibration is 20.01 and 20.07 MHz, and most of it at ff_cold is the channel's even harmonic, which the bootstrap carries onto `vc` by design, rather than charge (note on bootstrap charge at the fast corners, with three recorded attempts). At ff_cold it already missed on the schematic. At ff_hot the schematic reads 3.93 mV, and the wiring that the layout adds around `vc` makes up the rest (note on the bridge's complement next to `vc`).
 
-Rows marked open are listed with their reasons in `signoff/pending`, which `make test` prints at its end. The six crossings of the specification's ranges are run once, outside CI, by `make crossings`, whose results are on the page Range crossings.
+The inverting buffer is the part that is still open. Its current is set by headroom rather than by `ibias` (`vdiba_op` reads 14.2% under fifteen times `ibias` at ss_cold and 11.0% over at ff_hot), it is not linear at the calibration swing by itself, and the phase lead of M5's gate takes most of the notch (note on the notch's residues). A push-pull buffer that mended the bias at ss_cold, the linearity and the notch was drawn and reviewed, but it lowered the top of the span to 22.22 MHz at ss_hot and put f0 at 21.04 MHz at ff_hot, so it is not merged (note on the push-pull buffer, and Design review, Review of the push-pull buffer).
+
+Rows marked open, and the buffer's open items, are listed with their reasons in `signoff/pending`, which `make test` prints at its end. The six crossings of the specification's ranges are run outside CI by `make crossings`, which runs `signoff run` on `signoff/crossings/lowbiq.toml`. That configuration adds the crossings as corners and rows of our own for the blocks, and the page Range crossings is written from the run's `report.json`. The last run took 16 min 51 s. It met every locked row at the eleven corners, missed our own `cal_shift` and `bootstrap_charge` as at the corners, and missed the buffer's current and the lag's growth from 10 to 100 mV (3.69 degrees at `ss_low_rc_cold`), both open with the buffer.
 
 ## Running
 
@@ -123,7 +125,7 @@ The project needs `signoff`, the sign-off command installed on the chip machine 
 | `make flow` | the locked flow bench: the controller through the stock OpenROAD flow into `build/flow`, then its slack, routing violations and power |
 | `make test` | the tests: the layout, the model, the measurement scripts' tests, the controller's Icarus cases and reset test, a synthesis read, then `signoff run` on each configuration in `signoff/` and the pending list |
 | `make blocks` | the block benches at every corner: VDIBA operating point, large-signal swing, comparator (also with 10 mismatch samples) and tune DAC |
-| `make crossings` | every bench once at the six crossings of the specification's ranges and the block benches at the five corners, then `doc/crossings.rst`. `make test` does not run it |
+| `make crossings` | `signoff run` on the crossings' configuration, every row at the five corners and the six crossings of the specification's ranges with rows for the blocks, then `doc/crossings.rst` from its report. `make test` does not run it |
 | `make model-records` | the model's records at every corner (f0 against code, THD against amplitude, calibration from the four tone phases), then `doc/model_records.rst`. `make test` does not run it |
 | `make datasheet-plots` | the datasheet's runs (`whole` at tt, f0 against code at the six corners, the responses, noise, source resistance and power at the code found) and its plots in `doc/`. `make test` does not run it |
 
