@@ -75,14 +75,14 @@ The corners are the five of the locked limits (tt at 1.8 V and 27 C, ss at 1.71 
 | function_tt, low-pass lag at 20 MHz after calibration | 80 to 100 deg at tt | 91.5 deg | tt | extracted core | met |
 | function, the same over corners | 80 to 100 deg | 88.9 to 93.9 deg | ff_hot, ss_cold | extracted core | met |
 | f0 after calibration | 19 to 21 MHz | 19.33 to 20.51 MHz | ss_cold, ss_low_rc_cold | extracted core | met |
-| f0 with mismatch, ten fixed samples | 19 to 21 MHz | 19.66 to 20.62 MHz | tt | extracted core | met |
+| f0 with mismatch, ten fixed samples | 19 to 21 MHz | 19.63 to 20.21 MHz | tt | extracted core | met |
 | f0 at code 0 (span_low) | 16 MHz at most | 15.23 MHz | ff_cold | extracted core | met |
 | f0 at code 63 (span_high) | 24 MHz at least | 24.29 MHz | ss_hot | extracted core | met |
-| Q | 0.75 to 1.33 | 0.88 to 1.12 | ss_cold, ff_cold | extracted core | met |
-| THD at 5 MHz | -30 dBc at most | -37.9 dBc | ff_cold | extracted core | met |
+| Q | 0.75 to 1.33 | 0.88 to 1.13 | ss_cold, ff_cold | extracted core | met |
+| THD at 5 MHz | -30 dBc at most | -37.0 dBc | ff_cold | extracted core | met |
 | output noise | 250 uV at most | 124 uV | ff_hot | extracted core | met |
 | calibration time | 2 us at most | 1.92 us | all | extracted core | met |
-| total power | 1.3 mW at most, tt | 1.21 mW | tt | extracted core, and the routed controller's power report | met |
+| total power | 1.3 mW at most, tt | 1.22 mW | tt | extracted core, and the routed controller's power report | met |
 | loop phase margin (stability) | 40 deg at least | 46.4 deg | ff_cold | schematic, the break point is inside the core | met |
 | start-up | 1 us at most | 0.093 us | ss_cold | extracted core | met |
 | notch depth (stretch) | 30 dB at least | 17.4 dB | ff_hot | extracted core | missed, does not gate |
@@ -90,12 +90,12 @@ The corners are the five of the locked limits (tt at 1.8 V and 27 C, ss at 1.71 
 | model f0 against the transistors (model_f0), worst of five codes | 3% at most | 0.17 to 0.52% | ss_hot, ss_cold | model against the extracted core | met |
 | controller bench failures (logic_bench), Icarus and Verilator | 0 | 0 | | RTL | met |
 | unknown outputs after reset (logic_reset) | 0 | 0 | | RTL | met |
-| setup slack (slack_setup), slow and fast with 5% derate | 0 ns at least | 1.457 ns | slow | routed controller | met |
-| hold slack (slack_hold), slow and fast with 5% derate | 0 ns at least | 0.110 ns | fast | routed controller | met |
+| setup slack (slack_setup), slow and fast with 5% derate | 0 ns at least | 1.421 ns | slow | routed controller | met |
+| hold slack (slack_hold), slow and fast with 5% derate | 0 ns at least | 0.100 ns | fast | routed controller | met |
 | routing violations (route) | 0 | 0 | | routed controller | met |
 | acquisition (our own row), `cal_err` after calibration | 0 | 0 | all | extracted core | met |
-| bootstrap_charge (our own row), vc against the DAC at the decision edges | -5 to 5 mV | 1.09 to 6.60 mV | ss_low_rc_cold, ff_cold | extracted core | open |
-| cal_shift (our own row), large against small-signal f0 | -2 to 2% | -0.63 to 3.11% | tt, ss_low_rc_cold | extracted core | open |
+| bootstrap_charge (our own row), vc against the DAC at the decision edges | -5 to 5 mV | 1.47 to 6.60 mV | ss_low_rc_cold, ff_cold | extracted core | open |
+| cal_shift (our own row), large against small-signal f0 | -2 to 2% | -0.63 to 3.22% | tt, ss_low_rc_cold | extracted core | open |
 | core_q (core alone), Q where the gate sets 20 MHz | 0.75 to 1.33 | 0.84 to 1.10 | ss_cold, ff_cold | extracted core | met |
 | core_f0 (core alone), f0 at the end of the gate search | 19 to 21 MHz | 20.00 MHz | all | extracted core | met |
 
@@ -105,7 +105,7 @@ Calibration takes 152 cycles of the 80 MHz clock rather than the plan's 136. The
 
 Power is averaged over four tone periods after `cal_done`, with the 100 mV calibration tone still on. The controller's logic is not simulated, so the bench adds the 119.6 uA that the flow's power report gives for it after `cal_done`. With the tone stopped the same sum reads 1.05 mW at tt (`power_idle_mw`, a figure no row holds). With a 150 mV tone at the found code it reads 1.41 mW (`power_150mv_mw`, which no row holds either), over the specification's 1.3 mW, because the buffer's M6 draws more with the swing. We list that as open with the buffer.
 
-Two of our own rows are open. `cal_shift` misses at `ss_low_rc_cold`, where the inverting buffer compresses more than the class AB pair expands, with 3.11% on the extracted core (note on the calibration point against the small-signal f0). f0 still lands at 20.51 MHz there. `bootstrap_charge` misses at ff_cold with 6.60 mV and at ff_hot with 5.09 mV. There the figure rose with the class AB stage and the lvt plate switches, while f0 after calibration is 20.01 and 20.07 MHz, and most of it at ff_cold is the channel's even harmonic, which the bootstrap carries onto `vc` by design, rather than charge (note on bootstrap charge at the fast corners, with three recorded attempts). At ff_cold it already missed on the schematic. At ff_hot the schematic reads 3.93 mV, and the wiring that the layout adds around `vc` makes up the rest (note on the bridge's complement next to `vc`).
+Two of our own rows are open. `cal_shift` misses at `ss_low_rc_cold`, where the inverting buffer compresses more than the class AB pair expands, with 3.22% on the extracted core (note on the calibration point against the small-signal f0). f0 still lands at 20.51 MHz there. `bootstrap_charge` misses at ff_cold with 6.60 mV and at ff_hot with 5.09 mV. There the figure rose with the class AB stage and the lvt plate switches, while f0 after calibration is 20.01 and 20.07 MHz, and most of it at ff_cold is the channel's even harmonic, which the bootstrap carries onto `vc` by design, rather than charge (note on bootstrap charge at the fast corners, with three recorded attempts). At ff_cold it already missed on the schematic. At ff_hot the schematic reads 3.93 mV, and the wiring that the layout adds around `vc` makes up the rest (note on the bridge's complement next to `vc`).
 
 The inverting buffer is the part that is still open. Its current is set by headroom rather than by `ibias` (`vdiba_op` reads 14.2% under fifteen times `ibias` at ss_cold and 11.0% over at ff_hot), it is not linear at the calibration swing by itself, and the phase lead of M5's gate takes most of the notch (note on the notch's residues). A push-pull buffer that mended the bias at ss_cold, the linearity and the notch was drawn and reviewed, but it lowered the top of the span to 22.22 MHz at ss_hot and put f0 at 21.04 MHz at ff_hot, so it is not merged (note on the push-pull buffer, and Design review, Review of the push-pull buffer).
 

@@ -169,13 +169,13 @@ The breakdown is taken at tt and code 30 from a testbench that builds the core f
 | Kit clock buffer on `clk` | 1.9 uA | 1.9 uA | 1.9 uA |
 | Total without the controller | 1.047 mW | 0.991 mW | 0.837 mW |
 | Controller logic, from the flow's power report | | 119.6 uA | 119.6 uA |
-| Total with the controller | | 1.199 mW | 1.045 mW |
+| Total with the controller | | 1.206 mW | 1.052 mW |
 
 `signoff sim signoff/datasheet/lowbiq.toml datasheet_power --corner tt --at code=30` (schematic), figures `*_calibration_ua`, `*_tone_ua`, `*_idle_ua` and `power_*_mw`.
 
 The VDIBA's class AB stage draws 86 uA more with the calibration tone than without it. After calibration the comparator's enable is low and its clock inverters still draw 3.8 uA from the 80 MHz clock. The bias's replica also draws 20 uA from `vcm`, which the reference supplies rather than `vdd` (Pins).
 
-The extracted core agrees with these figures within 1%. The analog supply's share of the sum (VDIBA, bias, DAC, comparator and switches) is 0.988 mW after calibration with the tone on and 0.834 mW idle. The whole circuit draws 0.996 mW (`power_analog_mw`) and 0.841 mW (`power_idle_mw` less the controller's current that the testbench adds) in the same states, from `signoff sim signoff/lowbiq.toml whole --corner tt --samples 0` (extracted).
+The extracted core agrees with these figures within 1%. The analog supply's share of the sum (VDIBA, bias, DAC, comparator and switches) is 0.988 mW after calibration with the tone on and 0.834 mW idle. The whole circuit draws 0.996 mW (`power_analog_mw`) and 0.841 mW (`power_idle_mw` less the controller's current that the testbench adds) in the same states, from `signoff sim signoff/lowbiq.toml whole --corner tt --samples 0` (extracted). With a 150 mV tone at the found code, the same bench's total with the controller reads 1.41 mW (`power_150mv_mw`), over the specification's 1.3 mW, because the inverting buffer's M6 draws more with the swing. That figure is open with the buffer's redesign.
 
 The controller's logic is not simulated in the testbenches. Its current is `current_ua` of the `flow` bench, `report_power` at tt on the routed controller with its parasitics at 80 MHz, with every input static and every register holding as after `cal_done`, so that only the clock toggles. It is 215.3 uW, and `whole` adds it to `power_mw` and `power_idle_mw`. During calibration the controller's registers also switch, which the report does not cover. The controller has no clock gate, so it draws this for as long as `clk` runs.
 
@@ -190,14 +190,14 @@ The figures below come from the two sign-off runs that CI makes, named in each r
 | Row | Limit | Result | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
 | f0 after calibration | 19 to 21 MHz | 19.33 to 20.51 MHz | ss_cold, ss_low_rc_cold | extracted | `signoff run signoff/lowbiq.toml` | met |
-| f0 after calibration, ten mismatch samples | 19 to 21 MHz | 19.66 to 20.62 MHz | tt | extracted | `signoff run signoff/lowbiq.toml` | met |
+| f0 after calibration, ten mismatch samples | 19 to 21 MHz | 19.63 to 20.21 MHz | tt | extracted | `signoff run signoff/lowbiq.toml` | met |
 | f0 at code 0 | 16 MHz at most | 15.23 MHz | ff_cold | extracted | `signoff run signoff/lowbiq.toml` | met |
 | f0 at code 63 | 24 MHz at least | 24.29 MHz | ss_hot | extracted | `signoff run signoff/lowbiq.toml` | met |
-| Q after calibration | 0.75 to 1.33 | 0.88 to 1.12 | ss_cold, ff_cold | extracted | `signoff run signoff/lowbiq.toml` | met |
-| Low-pass THD, 5 MHz, 50 mV peak | -30 dBc at most | -37.9 dBc | ff_cold | extracted | `signoff run signoff/lowbiq.toml` | met |
+| Q after calibration | 0.75 to 1.33 | 0.88 to 1.13 | ss_cold, ff_cold | extracted | `signoff run signoff/lowbiq.toml` | met |
+| Low-pass THD, 5 MHz, 50 mV peak | -30 dBc at most | -37.0 dBc | ff_cold | extracted | `signoff run signoff/lowbiq.toml` | met |
 | Low-pass output noise, 10 kHz to 100 MHz | 250 uV at most | 124 uV | ff_hot | extracted, from `.noise` | `signoff run signoff/lowbiq.toml` | met |
 | Calibration time from reset release | 2 us at most | 1.92 us | every corner | extracted | `signoff run signoff/lowbiq.toml` | met |
-| Total power | 1.3 mW at most, tt | 1.21 mW | tt | extracted, with the controller's power report | `signoff run signoff/lowbiq.toml` | met |
+| Total power | 1.3 mW at most, tt | 1.22 mW | tt | extracted, with the controller's power report | `signoff run signoff/lowbiq.toml` | met |
 | Model f0 against the transistors, worst of five codes | 3% at most | 0.52% | ss_cold | model against extracted | `signoff run signoff/lowbiq.toml` | met |
 | Low-pass lag at 20 MHz after calibration, tt | 80 to 100 deg | 91.5 deg | tt | extracted | `signoff run signoff/lowbiq.toml` | met |
 | The same at every corner | 80 to 100 deg | 88.9 to 93.9 deg | ff_hot, ss_cold | extracted | `signoff run signoff/lowbiq.toml` | met |
@@ -205,14 +205,14 @@ The figures below come from the two sign-off runs that CI makes, named in each r
 | Start-up after the supply ramp | 1 us at most | 0.093 us | ss_cold | extracted | `signoff run signoff/lowbiq.toml` | met |
 | Controller bench failures, Icarus and Verilator | 0 | 0 | | RTL | `signoff run signoff/lowbiq.toml` | met |
 | Unknown controller outputs after reset | 0 | 0 | | RTL | `signoff run signoff/lowbiq.toml` | met |
-| Controller setup slack, slow and fast, 5% derate | 0 ns at least | 1.457 ns | slow | routed controller | `signoff run signoff/lowbiq.toml` | met |
-| Controller hold slack, slow and fast, 5% derate | 0 ns at least | 0.110 ns | fast | routed controller | `signoff run signoff/lowbiq.toml` | met |
+| Controller setup slack, slow and fast, 5% derate | 0 ns at least | 1.421 ns | slow | routed controller | `signoff run signoff/lowbiq.toml` | met |
+| Controller hold slack, slow and fast, 5% derate | 0 ns at least | 0.100 ns | fast | routed controller | `signoff run signoff/lowbiq.toml` | met |
 | Controller routing violations | 0 | 0 | | routed controller | `signoff run signoff/lowbiq.toml` | met |
 | Band-reject notch depth (stretch) | 30 dB at least | 17.4 dB | ff_hot | extracted | `signoff run signoff/lowbiq.toml` | missed, gates nothing |
 | f0 within 3% after calibration (stretch) | 19.4 to 20.6 MHz | 19.33 MHz | ss_cold | extracted | `signoff run signoff/lowbiq.toml` | missed, gates nothing |
 | `cal_err` after calibration (our own row) | 0 | 0 | every corner | extracted | `signoff run signoff/lowbiq.toml` | met |
-| `vc` against the DAC at the decision edges (our own row) | -5 to 5 mV | 1.09 to 6.60 mV | ss_low_rc_cold, ff_cold | extracted | `signoff run signoff/lowbiq.toml` | open, best figure 6.60 mV |
-| Large-signal calibration point against the small-signal f0 (our own row) | -2 to 2% | -0.63 to 3.11% | tt, ss_low_rc_cold | extracted | `signoff run signoff/lowbiq.toml` | open, best figure 3.11% |
+| `vc` against the DAC at the decision edges (our own row) | -5 to 5 mV | 1.47 to 6.60 mV | ss_low_rc_cold, ff_cold | extracted | `signoff run signoff/lowbiq.toml` | open, best figure 6.60 mV |
+| Large-signal calibration point against the small-signal f0 (our own row) | -2 to 2% | -0.63 to 3.22% | tt, ss_low_rc_cold | extracted | `signoff run signoff/lowbiq.toml` | open, best figure 3.22% |
 | Q of the core alone where its gate sets 20 MHz | 0.75 to 1.33 | 0.84 to 1.10 | ss_cold, ff_cold | extracted | `signoff run signoff/core.toml` | met |
 | f0 of the core alone at the end of its gate search | 19 to 21 MHz | 20.00 MHz | every corner | extracted | `signoff run signoff/core.toml` | met |
 
