@@ -53,8 +53,8 @@ Findings on the plan
    * - R8
      - A clock gate before the comparator delays its aperture by up to 200 ps.
      - serious
-     - Clocked from ``clk`` through two sized inverters, enable on the tail. The controller adds two codes to the code it finds, 2.8 to 3.6% of f0 on the extracted core, which the aperture delay and the charge on ``vc`` take back (T1). One code served on the schematic.
-     - ``comparator`` bench prints ``aperture_ps``: 270 ps at tt, 376 ps at ss_cold and 212 ps at ff_hot, which lowers f0 by 1.7 to 2.4%.
+     - Clocked from ``clk`` through two sized inverters, enable on the tail. The controller adds two codes to the code it finds, worked out from the clock leaf and the aperture delay with the search's half step (W5).
+     - ``comparator`` bench prints ``aperture_ps``: 264 ps at tt, 367 ps at ss_cold, 369 ps at ss_hot and ``ss_low_rc_cold``, 180 ps at ff_cold and 206 ps at ff_hot (``signoff sim signoff/lowbiq.toml comparator --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold``). With the clock leaf the delay lowers f0 by 1.3 to 3.6%.
    * - R9
      - Kickback on ``out`` leaves a residue at the next decision.
      - serious
