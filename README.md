@@ -49,7 +49,7 @@ Records too long for CI run on the model with `make model-records` and are writt
 
 ## Controller
 
-`rtl/lowbiq_cal.sv` is synthesised and routed by the stock OpenROAD flow on sky130hd at 80 MHz. The locked `flow` bench (`benches/flow.tcl`, with `flow/config.mk` and `flow/lowbiq_cal.sdc`) runs it in a folder of its own with the slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`) Liberty and a 5% derate in the SDC, then times the routed design with its parasitics at both corners and reports its power at typical. The kit has no Liberty at 1.71 V and 85 C, so the slow corner is the next slower one. The controller has 40 registers.
+`rtl/lowbiq_cal.sv` is synthesised and routed by the stock OpenROAD flow on sky130hd at 80 MHz. The locked `flow` bench (`benches/flow.tcl`, with `flow/config.mk` and `flow/lowbiq_cal.sdc`) runs it in a folder of its own with the slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`) Liberty and a 5% derate in the SDC, then times the routed design with its parasitics at both corners and reports its power at typical. The kit has no Liberty at 1.71 V and 85 C, so the slow corner is the next slower one. The controller is 285 cells, 40 of them registers.
 
 The locked `logic` bench (`benches/logic.tcl`) runs the controller's 25 cases around a behavioural filter and comparator in Icarus and again in Verilator from the same sources, and then the Icarus reset test, which counts every output bit that is unknown after reset (note on the logic bench).
 

@@ -31,7 +31,7 @@ From `tclsh benches/flow.tcl` with `NUM_CORES=2`, which took 2 min 40 s of wall 
 | `current_ua` at 1.8 V | 115.7 uA |
 | Cells, fill and taps aside | 341, 39 of them registers |
 
-The register that ends the search at a tie brought the controller to 40 registers. Its one run since (`signoff sim signoff/lowbiq.toml flow`, 2 min 18 s) gave a setup slack of 1.421 ns (slow), a hold slack of 0.100 ns (fast), no routing violation, and 215.3 uW (119.6 uA) at typical after `cal_done`. Its final report counts 285 cells besides fill and taps.
+The register that ends the search at a tie brought the controller to 40 registers. Its one run since (`signoff sim signoff/lowbiq.toml flow`, 2 min 18 s) gave a setup slack of 1.421 ns (slow), a hold slack of 0.100 ns (fast), no routing violation, and 215.3 uW (119.6 uA) at typical after `cal_done`. Its final report counts 285 cells besides fill and taps. `benches/whole.sp` now adds that 119.6 uA to `power_mw`, `power_idle_mw` and `power_150mv_mw`.
 
 Slack is `sta::worst_slack_scene` on `6_final.odb` with `6_final.spef`, the flow's own extraction. The router's count is `detailedroute__route__drc_errors` from its metrics, after the last iteration.
 
