@@ -129,7 +129,7 @@ The project needs `signoff`, the sign-off command installed on the chip machine 
 | `make model-records` | the model's records at every corner (f0 against code, THD against amplitude, calibration from the four tone phases), then `doc/model_records.rst`. `make test` does not run it |
 | `make datasheet-plots` | the datasheet's runs (`whole` at tt, f0 against code at the six corners, the responses, noise, source resistance and power at the code found) and its plots in `doc/`. `make test` does not run it |
 
-One `whole` run at tt on the extracted core takes 136 s of wall time on one core (`signoff sim signoff/lowbiq.toml whole --corner tt --samples 0`, timed with `/usr/bin/time` on an idle machine), with its 150 mV power transient. `make crossings` took 16 min 51 s on the 8 cores, while three other simulations shared the machine. One `model` run at tt takes 38 s (`signoff sim signoff/lowbiq.toml model --corner tt`, timed on an idle machine), and the `flow` bench 2 min 40 s on two cores. The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took 11 min 23 s on the machine's 8 cores. That holds `make whole` first, then `make test`, with 7 min 47 s in the spec check of `signoff run signoff/lowbiq.toml`.
+One `whole` run at tt on the extracted core takes 136 s of wall time on one core (`signoff sim signoff/lowbiq.toml whole --corner tt --samples 0`, timed with `/usr/bin/time` on an idle machine), with its 150 mV power transient. `make crossings` took 16 min 51 s on the 8 cores, while three other simulations shared the machine. One `model` run at tt takes 38 s (`signoff sim signoff/lowbiq.toml model --corner tt`, timed on an idle machine), and the `flow` bench 2 min 40 s on two cores. The whole of CI, `.ci/run` on a fresh clone with an empty HOME and a copy of the shared folder beside it, took 10 min 40 s on the machine's 8 cores on the final code. That holds `make whole` first, then `make test`, with 7 min 14 s in the spec check of `signoff run signoff/lowbiq.toml`. A run before it, without the shared folder, took 11 min 23 s.
 
 ## Tree
 
