@@ -53,7 +53,7 @@ proc crossings::stretch_rows {report rows} {
     set judged [lmap row $rows {lindex $row 0}]
     set stretch {}
     if {![dict exists $report checks spec figures]} {
-        return {}
+        error "the spec check holds no figures"
     }
     dict for {key figure} [dict get $report checks spec figures] {
         set name [regsub {^spec\.} $key {}]

@@ -12,8 +12,9 @@ proc report {name verdict items} {
         lassign $item row status text
         format {{"name": "%s", "status": "%s", "text": "%s"}} $row $status $text
     }]
-    return [makeFile [format {{"version": "1", "name": "lowbiq-crossings", "verdict": "%s", "checks": {"spec": {"status": "fail", "items": [%s]}}}} \
-        $verdict [join $entries ", "]] $name]
+    set figures [lmap item $items {format {"spec.%s": {"value": 1.0}} [lindex $item 0]}]
+    return [makeFile [format {{"version": "1", "name": "lowbiq-crossings", "verdict": "%s", "checks": {"spec": {"status": "fail", "items": [%s], "figures": {%s}}}}} \
+        $verdict [join $entries ", "] [join $figures ", "]] $name]
 }
 
 set mixed {
@@ -57,6 +58,11 @@ test page-stretch-garbled {a stretch figure without a value fails} -body {
     set path [makeFile {{"verdict": "FAIL", "checks": {"spec": {"items": [{"name": "f0", "status": "pass", "text": "20 MHz"}], "figures": {"spec.notch": {"recorded": false}}}}}} nostretch.json]
     crossings::page [crossings::read_report $path] ""
 } -returnCodes error -result {figure spec.notch has no value}
+
+test page-no-figures {a spec check without its figures fails rather than dropping the stretch rows} -body {
+    set path [makeFile {{"verdict": "FAIL", "checks": {"spec": {"items": [{"name": "f0", "status": "pass", "text": "20 MHz"}]}}}} nofigures.json]
+    crossings::page [crossings::read_report $path] ""
+} -returnCodes error -result {the spec check holds no figures}
 
 # INPUTS THAT MUST FAIL
 test report-missing {no report is an error, not an empty page} -body {
