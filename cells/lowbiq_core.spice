@@ -36,17 +36,18 @@ XSBP vdac bridge_b vc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 XCBO vc plate_out sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 XCBW vc plate_wn sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 * the plates sit at vcm while the bridge holds vc, so that they store the DC of the signal they return to
-* The signal switches are lvt. At ss, 1.71 V and -40 C regular devices barely conduct near mid-supply, and
-* their resistance against the 0.4 pF plates made vc lag the channel at 20 MHz, adding about 8 degrees of
-* large-signal lag at the slow, low-RC, cold corner.
+* Every plate switch is lvt, because regular devices barely conduct near mid-supply at ss, 1.71 V and -40 C.
+* Regular signal switches made vc lag the channel at 20 MHz, about 8 degrees of large-signal lag at the slow,
+* low-RC, cold corner. A regular park switch leaves its plate floating there, so the plate keeps the
+* previous trial's charge and moves vc by about a fifth of each code step, enough to turn a decision.
 XSON out park_b plate_out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSOP out boot_park plate_out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSWN wn park_b plate_wn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSWP wn boot_park plate_wn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPON vcm boot_park plate_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPOP vcm park_b plate_out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPWN vcm boot_park plate_wn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPWP vcm park_b plate_wn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPON vcm boot_park plate_out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPOP vcm park_b plate_out vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPWN vcm boot_park plate_wn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPWP vcm park_b plate_wn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LOCAL INVERTERS
 * minimum inverters, the switches they drive are small

@@ -318,3 +318,21 @@ A stage that replaces the inverting buffer was drawn up on the schematic: two ma
      - minor
      - The note on the push-pull buffer gives the cells' sizes.
      - Reading the note against the cells.
+
+Cases from later runs
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - L1
+     - ss_cold, 0.1 pF on ``vout``: f0 18.71 MHz. Regular park switches left the plates floating, carrying a fifth of each code step onto ``vc``.
+     - serious
+     - lvt park switches, ``CODE_OFFSET`` 3.
+     - ``f0_load_phase``, 19.33 to 20.72 MHz.

@@ -120,18 +120,18 @@ pin vdd metal2 0 [expr {$top - 2.0}] $width $top
 # name device x w l gate left right, the gate and the two strips' nets given as track heights
 set devices [list \
     XSON nfet_01v8_lvt  3.0 2    0.15 park_b_gate signal plate \
-    XPON nfet_01v8      6.0 1    0.15 boot_park   plate  vcm \
+    XPON nfet_01v8_lvt  6.0 1    0.15 boot_park   plate  vcm \
     XSOP pfet_01v8_lvt 10.0 4    0.35 boot_park   signal plate \
-    XPOP pfet_01v8     13.0 2    0.15 park_b_gate plate  vcm \
+    XPOP pfet_01v8_lvt 13.0 2    0.35 park_b_gate plate  vcm \
     XIPP pfet_01v8     17.5 0.84 0.15 boot_park   vdd    park_b \
     XIBP pfet_01v8     20.5 0.84 0.15 vc_bridge   vdd    bridge_b \
     XSBP pfet_01v8     23.5 0.42 0.15 bridge_b_gate vdac vc \
     XSBN nfet_01v8     31.5 0.42 0.15 vc_bridge   vc     vdac \
     XIBN nfet_01v8     34.5 0.42 0.15 vc_bridge   bridge_b vss \
     XIPN nfet_01v8     37.5 0.42 0.15 boot_park   park_b vss \
-    XPWP pfet_01v8     42.0 2    0.15 park_b_gate vcm    plate \
+    XPWP pfet_01v8_lvt 42.0 2    0.35 park_b_gate vcm    plate \
     XSWP pfet_01v8_lvt 45.0 4    0.35 boot_park   plate  signal \
-    XPWN nfet_01v8     49.0 1    0.15 boot_park   vcm    plate \
+    XPWN nfet_01v8_lvt 49.0 1    0.15 boot_park   vcm    plate \
     XSWN nfet_01v8_lvt 52.0 2    0.15 park_b_gate plate  signal]
 
 foreach {name device x w l gate_net left right} $devices {

@@ -96,3 +96,7 @@ With ten mismatch samples at tt (`signoff sim signoff/lowbiq.toml whole --corner
 | 8 | 30 | 19.83 MHz | 5.15 | 17.61 | -0.58 | 4.82 |
 | 9 | 31 | 19.80 MHz | 5.80 | 18.11 | -0.66 | 5.00 |
 | 10 | 30 | 19.63 MHz | 4.63 | 16.65 | -0.62 | 4.26 |
+
+## Since then
+
+The bootstrap's park switches are now lvt devices, so the plates reach `vcm` in every trial at the slow, cold corners too, and `vc` then sits 3.7 to 6.8 mV above the DAC at the decision edges at every corner. That costs about half a code at the slow corners and two at ff_cold, against the delay's 2.26 and 0.66 codes, so `CODE_OFFSET` is now 3. The figures above are from the controller and core before that change (note on f0 under 19 MHz with other loads and release phases).

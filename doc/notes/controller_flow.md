@@ -1,6 +1,6 @@
 # Controller: layout, timing and power from the stock flow
 
-`lowbiq_cal` goes through the stock OpenROAD flow on sky130hd at 80 MHz (12.5 ns), from `rtl/lowbiq_cal.sv` read by `read_slang` to a routed and filled layout with its extracted parasitics. The locked `flow` bench (`tclsh benches/flow.tcl`, also `make flow`) runs the flow in a folder of its own, then times the routed design and reports its power in a second OpenROAD session (`flow/report.tcl`). The product's `CODE_OFFSET` of 2 is synthesised.
+`lowbiq_cal` goes through the stock OpenROAD flow on sky130hd at 80 MHz (12.5 ns), from `rtl/lowbiq_cal.sv` read by `read_slang` to a routed and filled layout with its extracted parasitics. The locked `flow` bench (`tclsh benches/flow.tcl`, also `make flow`) runs the flow in a folder of its own, then times the routed design and reports its power in a second OpenROAD session (`flow/report.tcl`). The product's `CODE_OFFSET` of 3 is synthesised.
 
 ## Settings
 
@@ -31,7 +31,7 @@ From `tclsh benches/flow.tcl` with `NUM_CORES=2`, which took 2 min 40 s of wall 
 | `current_ua` at 1.8 V | 115.7 uA |
 | Cells, fill and taps aside | 341, 39 of them registers |
 
-The register that ends the search at a tie brought the controller to 40 registers. Its one run since (`signoff sim signoff/lowbiq.toml flow`, 2 min 18 s) gave a setup slack of 1.421 ns (slow), a hold slack of 0.100 ns (fast), no routing violation, and 215.3 uW (119.6 uA) at typical after `cal_done`. Its final report counts 285 cells besides fill and taps. `benches/whole.sp` now adds that 119.6 uA to `power_mw`, `power_idle_mw` and `power_150mv_mw`.
+The register that ends the search at a tie brought the controller to 40 registers. Its one run since (`signoff sim signoff/lowbiq.toml flow`, 2 min 18 s) gave a setup slack of 1.421 ns (slow), a hold slack of 0.100 ns (fast), no routing violation, and 215.3 uW (119.6 uA) at typical after `cal_done`. Its final report counts 285 cells besides fill and taps. `benches/whole.sp` now adds that 119.6 uA to `power_mw`, `power_idle_mw` and `power_150mv_mw`. With `CODE_OFFSET` at 3 (note on f0 under 19 MHz with other loads and release phases), the flow bench in `signoff run signoff/lowbiq.toml` gave a setup slack of 0.327 ns at the slow corner, a hold slack of 0.117 ns at the fast one, no routing violation and the same 215.3 uW. Its final netlist holds 280 cells besides fill, taps and decaps, 40 of them registers.
 
 Slack is `sta::worst_slack_scene` on `6_final.odb` with `6_final.spef`, the flow's own extraction. The router's count is `detailedroute__route__drc_errors` from its metrics, after the last iteration.
 
