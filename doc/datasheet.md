@@ -4,7 +4,7 @@ LOWBIQ is a second-order universal filter for SKY130 at 1.8 V, set to f0 = 20 MH
 
 A 6-bit string DAC sets the triode device's gate, and so f0. After reset a StrongARM comparator and a successive-approximation controller (`lowbiq_cal`) trim the code against a phase-locked 20 MHz tone. A code can also be stored and applied again without a calibration.
 
-Every figure below names the command that made it, and `make datasheet-plots` runs all of them again and redraws the plots, in 7 min 37 s of wall time on the 8-core machine while other jobs shared it. Figures marked "extracted" come from the drawn core's extraction with the DAC and the kit's logic cells as netlists. Figures marked "schematic" come from the blocks' netlists without layout parasitics.
+Every figure below names the command that made it, and `make datasheet-plots` runs all of them again and redraws the plots, in 12 min 45 s of wall time on the 8-core machine while five other simulations shared it. Figures marked "extracted" come from the drawn core's extraction with the DAC and the kit's logic cells as netlists. Figures marked "schematic" come from the blocks' netlists without layout parasitics.
 
 ## Design
 
