@@ -336,3 +336,8 @@ Cases from later runs
      - serious
      - lvt park switches, ``CODE_OFFSET`` 3.
      - ``f0_load_phase``, 19.33 to 20.72 MHz.
+   * - L2
+     - The datasheet let a stored code be reused anywhere and aligned the tone to the clock without saying where.
+     - minor
+     - Reuse only at the supply and temperature of calibration. Tone aligned at the clock leaf's input, 0.63% of f0 per 100 ps.
+     - Datasheet, Calibration.

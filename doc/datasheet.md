@@ -2,7 +2,7 @@
 
 LOWBIQ is a second-order universal filter for SKY130 at 1.8 V, set to f0 = 20 MHz and Q = 1 by an on-chip calibration. It is meant as the anti-alias and channel filter ahead of the ADC in a network PHY's auxiliary receiver. The filter is the resistorless single-VDIBA biquad of "New resistorless tunable voltage-mode universal filter using single VDIBA" (Section 2, Fig. 3). One voltage differencing inverting buffered amplifier, two 4.8 pF MIM capacitors and an nfet_01v8_lvt in triode as the resistor make up the filter. Low-pass, band-pass, high-pass, band-reject and all-pass responses are chosen by how the three inputs are tied.
 
-A 6-bit string DAC sets the triode device's gate, and so f0. After reset a StrongARM comparator and a successive-approximation controller (`lowbiq_cal`) trim the code against a phase-locked 20 MHz tone. A code can also be stored and applied again without a calibration.
+A 6-bit string DAC sets the triode device's gate, and so f0. After reset a StrongARM comparator and a successive-approximation controller (`lowbiq_cal`) trim the code against a phase-locked 20 MHz tone. A code can also be stored and applied again without a calibration, but it holds f0 within the specification only at the supply and temperature at which it was found. After a change of either, calibrate again with a low pulse on `rst_n`. A code found at one end of the temperature range and used at the other fails f0 (Calibration).
 
 Every figure below names the command that made it, and `make datasheet-plots` runs all of them again and redraws the plots, in 12 min 45 s of wall time on the 8-core machine while five other simulations shared it. Figures marked "extracted" come from the drawn core's extraction with the DAC and the kit's logic cells as netlists. Figures marked "schematic" come from the blocks' netlists without layout parasitics.
 
@@ -46,7 +46,7 @@ The core (`lowbiq_core`: VDIBA, bias, vcr with its gate feed and bootstrap, C1, 
 | `vout` | output | DC at the DC of `vin2` | node `out`, high impedance (about R), load 0.2 pF or less |
 | `vcm` | input | vdd/2 | draws 8.2 uA at tt, 1.4 to 13.6 uA over the six corners. During calibration the current swings from 11 uA returned to 32 uA drawn. Source impedance 50 Ohm or less with 10 pF at the pin |
 | `ibias` | input | 20 uA PTAT into the pin (20 uA x T/300.15 K) | pin at 0.643 V at tt, 0.607 to 0.686 V over the six corners |
-| `clk` | input | 80 MHz, phase-locked to the calibration tone | the comparator's clock inverters and the controller |
+| `clk` | input | 80 MHz, phase-locked to the calibration tone, its rising edges on the tone's zero crossings and peaks at the input of the chip's clock leaf buffer (Calibration, step 1). About 0.63% of f0 per 100 ps of skew, so a few hundred picoseconds fail f0 | the comparator's clock inverters and the controller |
 | `rst_n` | input | active low | restarts calibration |
 | `cal_en` | input | high: calibrate after reset. Low: `code` = `trim` | |
 | `trim[5:0]` | input | stored code | |
@@ -77,7 +77,7 @@ All five share the denominator, so a code calibrated in the low-pass tie sets f0
 
 Calibration runs with the filter tied as a low-pass. The steps are:
 
-1. Apply `vcm`, `ibias` and the 80 MHz clock. Drive `vin2` with vcm + 100 mV sin(2 pi 20 MHz t), phase-locked to the clock with four rising edges per tone period, one on each zero crossing and peak.
+1. Apply `vcm`, `ibias` and the 80 MHz clock. Drive `vin2` with vcm + 100 mV sin(2 pi 20 MHz t), phase-locked to the clock with four rising edges per tone period, one on each zero crossing and peak. The testbenches align the tone with the clock at the input of the clock leaf buffer (the kit's `clkbuf_4`, which stands for the chip's clock leaf), so `clk` at the pin lags the tone by the leaf's delay, and the controller's offset allows for that delay. A skew between tone and clock at that point moves the calibrated f0 by about 0.63% per 100 ps, divided by Q (note on the calibration decision, The offset), and a tone early against the clock puts f0 low. Calibration lands as low as 19.33 MHz at ss_cold and as high as 20.72 MHz at ss_low_rc_cold (Results, the row over load and release phase), 1.7% and 1.4% inside the limits, so a skew of a few hundred picoseconds either way fails f0.
 2. Hold `cal_en` high and release `rst_n`. A two-stage synchroniser follows the release.
 3. For the first 16 cycles the comparator fires on every clock edge, and the controller finds the two edges where `out` crosses `vcm` when f0 is 20 MHz. Six trials, one for each bit from the most significant, follow, each with the `vc` bridge closed while the trial code settles and then three pairs of decisions, of which the last two are counted. A trial whose two pairs tie ends the search at its code. The controller adds three codes to the code it finds, for the comparator's sampling delay, for `vc` sitting a few millivolts above the DAC during the trials and for the half step by which the search lands under the crossing.
 4. `cal_done` rises 1.92 us after `rst_n` at tt, 152 clock cycles plus the synchroniser. The comparator is then disabled, the bridge is open and `code` holds the result.
@@ -85,7 +85,7 @@ Calibration runs with the filter tied as a low-pass. The steps are:
 
 If no consistent tone phase is found, `cal_err` rises together with `cal_done` and `code` stays at 100000. A missing or unlocked tone is the usual cause. A low pulse on `rst_n` starts a new calibration.
 
-To reuse a code, store `code` after `cal_done` and later hold `cal_en` low with that code on `trim`. With `cal_en` low the controller is held in reset, `code` follows `trim` without a clock, and the comparator and the bridge stay off. `vc` then follows the new code through the 200 kOhm feed in about 1 us (Design review, Review of the class AB stage, V8). Raising `cal_en` again starts a calibration. `trim` also sets f0 directly, for example to move it off 20 MHz by whole codes (f0 against code, below).
+To reuse a code, store `code` after `cal_done` and later hold `cal_en` low with that code on `trim`, at the supply and temperature at which the code was found. The filter does not track supply or temperature after calibration, so a stored code holds f0 within the specification only there, and after a change of either it must be found again with a low pulse on `rst_n`. A code found at one end of the temperature range and used at the other fails f0. The codes found at -40 C and 85 C lie 5 codes apart at ss and 8 at ff (`code_found` of `whole` in `signoff run signoff/lowbiq.toml`), about 9% and 12% of f0 at the mean steps of f0 against code. With `cal_en` low the controller is held in reset, `code` follows `trim` without a clock, and the comparator and the bridge stay off. `vc` then follows the new code through the 200 kOhm feed in about 1 us (Design review, Review of the class AB stage, V8). Raising `cal_en` again starts a calibration. `trim` also sets f0 directly, for example to move it off 20 MHz by whole codes (f0 against code, below).
 
 | `cal_en` | `rst_n` | Controller | `code` | Comparator and `vc` bridge |
 |---|---|---|---|---|
