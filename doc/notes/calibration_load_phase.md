@@ -58,3 +58,14 @@ With the lvt park switches and `CODE_OFFSET` at 3, `signoff run signoff/lowbiq.t
 The same run gives f0 of 19.65 to 20.41 MHz in `whole` at the six corners, 19.92 to 20.48 MHz over the ten mismatch samples at tt, so the stretch row `f0_tight` is now met, and `cal_shift_pct` of -0.58 to 2.54%, against 3.22% at `ss_low_rc_cold` before. `signoff run signoff/core.toml` stays clean in DRC and LVS with the lvt devices drawn, and `core_q` and `core_f0` do not move.
 
 The cost is in `vc_decision_mv`, which the `bootstrap_charge` row holds within 5 mV. It reads 6.77 mV at ff_cold, 5.21 mV at `ss_low_rc_cold` and 5.15 mV at ff_hot, against 6.60, 1.47 and 5.09 mV before. With regular park switches the parked plates at ss_cold sat 2 to 30 mV above `vcm`, nearer the level of the signal they returned to, so less of the channel's DC shift under the tone reached `vc`. With the plates at `vcm` it reaches `vc` whole. We have not split the figure at `ss_low_rc_cold` further. The row stays open in `signoff/pending` with its best figure, now 6.77 mV.
+
+The same twelve cases at the other four corners, run once outside CI (`signoff sim signoff/lowbiq.toml calibration --corner tt,ss_hot,ff_cold,ff_hot --at cload=0,0.1p,0.2p --at release=43.3n,55.8n,68.3n,80.8n -j 5`, 34 min 48 s while other simulations shared the machine), all land inside 19 to 21 MHz:
+
+| Corner | f0 over the twelve cases | codes found |
+|---|---|---|
+| tt | 19.81 to 20.33 MHz | 30 to 32 |
+| ss_hot | 20.12 to 20.46 MHz | 48 to 50 |
+| ff_cold | 19.85 to 20.46 MHz | 12 to 14 |
+| ff_hot | 19.94 to 20.63 MHz | 19 to 21 |
+
+Over the six corners f0 after calibration spans 19.33 to 20.72 MHz, 7.0% of 20 MHz, against 10.1% before.
