@@ -68,4 +68,4 @@ The same twelve cases at the other four corners, run once outside CI (`signoff s
 | ff_cold | 19.85 to 20.46 MHz | 12 to 14 |
 | ff_hot | 19.94 to 20.63 MHz | 19 to 21 |
 
-Over the six corners f0 after calibration spans 19.33 to 20.72 MHz, 7.0% of 20 MHz, against 10.1% before.
+Over the six corners f0 after calibration spans 19.33 to 20.72 MHz, 7.0% of 20 MHz, where ss_cold and ss_low_rc_cold alone spanned 10.1% before.
