@@ -17,7 +17,7 @@ test: cosim layout model measure-tests logic-cases logic-reset logic-synth signo
 measure-tests:
 	@for test in tests/measure/*.test; do tclsh $$test || exit 1; done
 
-signoff: cosim layout model
+signoff: cosim layout model schematic
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \

@@ -34,27 +34,26 @@ xbclk 0 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 xbcmp cmp 0 0 vdd vdd cmp_in sky130_fd_sc_hd__buf_1
 
 xdut vin1 vin2 vin3 out vcm ibias clk cmp_en vc_bridge boot_park cmp c5 c4 c3 c2 c1 c0 vdd 0 lowbiq
-cload out 0 0.2p
+* the ADC input, 0 to 0.2 pF. Each end code is read at the load that moves it towards its limit.
+cload out 0 0
 
 .control
-* CODE 000000
+* CODE 000000 WITHOUT LOAD
 ac dec 100 2meg 100meg
 let lag = -cph(v(out))*180/pi
 meas ac f0_low_hz when lag=90
 let f0_code_min_mhz = f0_low_hz/1e6
 echo "f0_code_min_mhz = $&f0_code_min_mhz"
-set f0_low = "$&f0_low_hz"
 
-* CODE 111111
+* CODE 111111 WITH 0.2 PF
 op
 let high = v(vdd)
 alter vcode dc = $&high
+alter cload = 0.2p
 ac dec 100 2meg 100meg
 let lag = -cph(v(out))*180/pi
 meas ac f0_high_hz when lag=90
 let f0_code_max_mhz = f0_high_hz/1e6
 echo "f0_code_max_mhz = $&f0_code_max_mhz"
-let step_pct = 100*((f0_high_hz/$f0_low)^(1/63) - 1)
-echo "step_pct = $&step_pct"
 .endc
 .end

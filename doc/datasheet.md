@@ -137,7 +137,7 @@ A source resistance behind `vin1` or `vin3` sits in series with C1 or C2, which 
 
 ![f0 against code at the six corners](datasheet_codes.png)
 
-f0 is read at the low-pass's 90 degree lag for each of the 64 codes at each corner. The span runs from 11.1 to 30.0 MHz at tt, and every corner covers 16 to 24 MHz. Code 0 reaches 15.23 MHz at ff_cold and code 63 reaches 24.29 MHz at ss_hot. The mean step is 1.59% of f0 at tt and 1.41 to 1.72% over the corners. `signoff sim signoff/datasheet/lowbiq.toml datasheet_codes --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold -j 1` (extracted), figures `f0_lowest_mhz`, `f0_highest_mhz` and `step_pct`.
+f0 is read at the low-pass's 90 degree lag for each of the 64 codes at each corner. The span runs from 11.1 to 30.0 MHz at tt, and every corner covers 16 to 24 MHz on the extracted core. On the schematic with its estimated wire loads, code 0 without output load misses 16 MHz at ff_cold with 16.24 MHz (`signoff run signoff/lowbiq_schematic.toml`). Code 0 reaches 15.23 MHz at ff_cold and code 63 reaches 24.29 MHz at ss_hot. The mean step is 1.59% of f0 at tt and 1.41 to 1.72% over the corners. `signoff sim signoff/datasheet/lowbiq.toml datasheet_codes --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_low_rc_cold -j 1` (extracted), figures `f0_lowest_mhz`, `f0_highest_mhz` and `step_pct`.
 
 | Corner | Code 0 | Code 63 | Mean step |
 |---|---|---|---|
