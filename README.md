@@ -95,6 +95,7 @@ The corners are the five of the locked limits (tt at 1.8 V and 27 C, ss at 1.71 
 | routing violations (route) | 0 | 0 | | routed controller | met |
 | acquisition (our own row), `cal_err` after calibration | 0 | 0 | all | extracted core | met |
 | f0_load_phase (our own row), f0 after calibration with 0, 0.1 and 0.2 pF on `vout` and reset released in each quarter of the tone | 19 to 21 MHz | 19.33 to 20.72 MHz | ss_cold, ss_low_rc_cold | extracted core | met |
+| acquisition_load_phase (our own row), `cal_err` in the same cases | 0 | 0 | ss_cold, ss_low_rc_cold | extracted core | met |
 | bootstrap_charge (our own row), vc against the DAC at the decision edges | -5 to 5 mV | 3.70 to 6.77 mV | ss_hot, ff_cold | extracted core | open |
 | cal_shift (our own row), large against small-signal f0 | -2 to 2% | -0.58 to 2.54% | tt, ss_low_rc_cold | extracted core | open |
 | core_q (core alone), Q where the gate sets 20 MHz | 0.75 to 1.33 | 0.84 to 1.10 | ss_cold, ff_cold | extracted core | met |
