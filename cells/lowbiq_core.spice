@@ -18,8 +18,8 @@ XC2D z vin3 sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
 
 * TRIODE RESISTOR
 * body is an isolated p-well on vcm. W/L 32 puts code 63 over 24 MHz at ss_hot on the extracted core,
-* whose wiring and MIM plates lower f0 by about 6% against the schematic, and keeps code 0 under 16 MHz
-* at ff_cold.
+* which reads about 4% under the schematic with its wire loads because Magic counts the metal4 over the
+* MIM plates again.
 XMR wn vc out vcm sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * GATE FEED

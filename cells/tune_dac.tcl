@@ -4,7 +4,7 @@
 # Gate voltages above vcm + Vt, with Vt by linear extrapolation of the triode conductance
 set vbot_veff  -0.0404  ;# two diode replicas at the string current
 set top_veff    0.3686  ;# vdd - vcm - Vt, the top tap is vdd itself
-set code0_g     155e-6  ;# keeps code 0 below 16 MHz at ff_cold with low C
+set code0_g     140e-6  ;# keeps code 0 under 16 MHz at ff_cold on the schematic with its wire loads and no output load
 set total_ohm   38000.0 ;# about 10 uA from vdd - vbot
 set codes 64
 

@@ -335,9 +335,14 @@ Cases from later runs
      - ss_cold, 0.1 pF on ``vout``: f0 18.71 MHz. Regular park switches left the plates floating, carrying a fifth of each code step onto ``vc``.
      - serious
      - lvt park switches, ``CODE_OFFSET`` 3.
-     - ``f0_load_phase``, 19.33 to 20.72 MHz.
+     - ``f0_load_phase``, 19.60 to 20.71 MHz.
    * - L2
      - The datasheet let a stored code be reused anywhere and aligned the tone to the clock without saying where.
      - minor
      - Reuse only at the supply and temperature of calibration. Tone aligned at the clock leaf's input, 0.63% of f0 per 100 ps.
      - Datasheet, Calibration.
+   * - L3
+     - ff_cold, schematic with estimated wire loads, no load: code 0 at 16.24 MHz. The DAC's bottom was set on the extracted core, whose C1 and C2 read 4.5% high.
+     - serious
+     - The string sized for 140 uS at code 0, not 155 uS.
+     - ``lowbiq_schematic``'s ``span_low``, 15.42 MHz.

@@ -58,7 +58,7 @@ parameter real vcr_theta = 0.0 from [0:inf);
 // geometric in the conductance of the vcr's law at tt, between the bottom replica's and vdd's overdrive.
 parameter real string_bottom = -0.0404;
 parameter real string_top = 0.3686;
-parameter real string_g0 = 155e-6 from (0:inf);
+parameter real string_g0 = 140e-6 from (0:inf);
 parameter real string_slope = 7.594e-3 from (0:inf);
 parameter real string_knee = 0.045 from (0:inf);
 parameter real string_shift = 0.006;

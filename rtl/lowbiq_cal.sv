@@ -7,7 +7,7 @@ module lowbiq_cal #(
   // shortens the lag read at 20 MHz by 2 pi 20 MHz t, and near f0 the lag turns by 2Q radians per
   // unit of f/f0, so f0 lands low by 0.63% per 100 ps divided by Q, 1.3% at ff_cold to 3.6% at
   // ss_cold. Near 20 MHz the string steps f0 by 1.95% (ff_cold) to 1.59% (ss_cold) a code, so the
-  // delay costs 0.66 to 2.26 codes. During the trials the bootstrap also holds vc 3.7 to 6.8 mV
+  // delay costs 0.66 to 2.26 codes. During the trials the bootstrap also holds vc 3.6 to 6.9 mV
   // above the DAC (vc_decision_mv), the channel's DC shift under the tone, so the trials run the filter
   // faster than the found code does afterwards. That is about half a code at the slow corners, where
   // the taps are 6 to 8 mV apart, and about two at ff_cold, where they are 3 mV apart, and the two

@@ -68,48 +68,50 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy, and 
 
 ## Results
 
-The corners are the five of the locked limits (tt at 1.8 V and 27 C, ss at 1.71 V with high R and C at -40 C and 85 C, ff at 1.89 V with low R and C at -40 C and 85 C) and `ss_low_rc_cold`, slow transistors with low R and C at 1.71 V and -40 C, a crossing of the ranges that we keep as a corner. Every bench that instantiates the core simulates its extraction, with the DAC as a schematic. `loop` opens the filter at the OTA's `vp` gate, which is inside the core, so it keeps the schematic of the blocks, now without their estimated wire loads. The runs that made the figures are `signoff run signoff/lowbiq.toml` and `signoff run signoff/core.toml`, as `make test` calls them. signoff's own table of the first run (`build/signoff/lowbiq/spec/table.md`) marks its rows "on the schematic", because the DAC and the kit's logic cells that drive the pins stay netlists. The core in those runs is its extraction: the run's inputs in `report.json` list `build/layout/lowbiq_core.gds`, and its notes name only the DAC and the kit's cells as simulated without a layout.
+The corners are the five of the locked limits (tt at 1.8 V and 27 C, ss at 1.71 V with high R and C at -40 C and 85 C, ff at 1.89 V with low R and C at -40 C and 85 C) and `ss_low_rc_cold`, slow transistors with low R and C at 1.71 V and -40 C, a crossing of the ranges that we keep as a corner. Every bench that instantiates the core simulates its extraction, with the DAC as a schematic. `loop` opens the filter at the OTA's `vp` gate, which is inside the core, so it keeps the schematic of the blocks, now without their estimated wire loads. The runs that made the figures are `signoff run signoff/lowbiq.toml`, `signoff run signoff/lowbiq_schematic.toml` and `signoff run signoff/core.toml`, as `make test` calls them. signoff's own table of the first run (`build/signoff/lowbiq/spec/table.md`) marks its rows "on the schematic", because the DAC and the kit's logic cells that drive the pins stay netlists. The core in those runs is its extraction: the run's inputs in `report.json` list `build/layout/lowbiq_core.gds`, and its notes name only the DAC and the kit's cells as simulated without a layout.
 
 | Row | Limit | Result | Where | From | Status |
 |---|---|---|---|---|---|
-| function_tt, low-pass lag at 20 MHz after calibration | 80 to 100 deg at tt | 89.6 deg | tt | extracted core | met |
-| function, the same over corners | 80 to 100 deg | 86.9 to 92.0 deg | ff_hot, ss_low_rc_cold | extracted core | met |
-| f0 after calibration | 19 to 21 MHz | 19.65 to 20.41 MHz | ss_cold, ff_hot | extracted core | met |
-| f0 with mismatch, ten fixed samples | 19 to 21 MHz | 19.92 to 20.48 MHz | tt | extracted core | met |
-| f0 at code 0 (span_low) | 16 MHz at most | 15.23 MHz | ff_cold | extracted core | met |
-| f0 at code 63 (span_high) | 24 MHz at least | 24.29 MHz | ss_hot | extracted core | met |
-| Q | 0.75 to 1.33 | 0.87 to 1.12 | ss_cold, ff_cold | extracted core | met |
-| THD at 5 MHz | -30 dBc at most | -37.9 dBc | ff_cold | extracted core | met |
-| output noise | 250 uV at most | 125 uV | ff_hot | extracted core | met |
+| function_tt, low-pass lag at 20 MHz after calibration | 80 to 100 deg at tt | 87.9 deg | tt | extracted core | met |
+| function, the same over corners | 80 to 100 deg | 87.8 to 90.7 deg | ff_hot, ss_cold | extracted core | met |
+| f0 after calibration | 19 to 21 MHz | 19.76 to 20.49 MHz | ss_cold, ss_low_rc_cold | extracted core | met |
+| f0 with mismatch, ten fixed samples | 19 to 21 MHz | 19.88 to 20.45 MHz | tt | extracted core | met |
+| f0 at code 0 without load (span_low) | 16 MHz at most | 14.78 MHz | ff_cold | extracted core | met |
+| f0 at code 63 with 0.2 pF (span_high) | 24 MHz at least | 24.29 MHz | ss_hot | extracted core | met |
+| the same code 0 (lowbiq_schematic's span_low) | 16 MHz at most | 15.42 MHz | ff_cold | schematic with estimated wire loads | met |
+| the same code 63 (lowbiq_schematic's span_high) | 24 MHz at least | 25.22 MHz | ss_hot | schematic with estimated wire loads | met |
+| Q | 0.75 to 1.33 | 0.87 to 1.11 | ss_cold, ff_cold | extracted core | met |
+| THD at 5 MHz | -30 dBc at most | -38.1 dBc | ff_cold | extracted core | met |
+| output noise | 250 uV at most | 124 uV | ff_hot | extracted core | met |
 | calibration time | 2 us at most | 1.92 us | all | extracted core | met |
 | total power | 1.3 mW at most, tt | 1.21 mW | tt | extracted core, and the routed controller's power report | met |
 | loop phase margin (stability) | 40 deg at least | 46.4 deg | ff_cold | schematic, the break point is inside the core | met |
 | start-up | 1 us at most | 0.093 us | ss_cold | extracted core | met |
-| notch depth (stretch) | 30 dB at least | 17.6 dB | ff_hot | extracted core | missed, does not gate |
-| f0 tight (stretch) | 19.4 to 20.6 MHz | 19.65 to 20.41 MHz | ss_cold, ff_hot | extracted core | met, does not gate |
-| model f0 against the transistors (model_f0), worst of five codes | 3% at most | 0.17 to 0.52% | ss_hot, ss_cold | model against the extracted core | met |
+| notch depth (stretch) | 30 dB at least | 17.5 dB | ff_hot | extracted core | missed, does not gate |
+| f0 tight (stretch) | 19.4 to 20.6 MHz | 19.76 to 20.49 MHz | ss_cold, ss_low_rc_cold | extracted core | met, does not gate |
+| model f0 against the transistors (model_f0), worst of five codes | 3% at most | 0.17 to 0.54% | ss_hot, ss_cold | model against the extracted core | met |
 | controller bench failures (logic_bench), Icarus and Verilator | 0 | 0 | | RTL | met |
 | unknown outputs after reset (logic_reset) | 0 | 0 | | RTL | met |
 | setup slack (slack_setup), slow and fast with 5% derate | 0 ns at least | 0.327 ns | slow | routed controller | met |
 | hold slack (slack_hold), slow and fast with 5% derate | 0 ns at least | 0.117 ns | fast | routed controller | met |
 | routing violations (route) | 0 | 0 | | routed controller | met |
 | acquisition (our own row), `cal_err` after calibration | 0 | 0 | all | extracted core | met |
-| f0_load_phase (our own row), f0 after calibration with 0, 0.1 and 0.2 pF on `vout` and reset released in each quarter of the tone | 19 to 21 MHz | 19.33 to 20.72 MHz | ss_cold, ss_low_rc_cold | extracted core | met |
+| f0_load_phase (our own row), f0 after calibration with 0, 0.1 and 0.2 pF on `vout` and reset released in each quarter of the tone | 19 to 21 MHz | 19.60 to 20.71 MHz | ss_cold, ss_low_rc_cold | extracted core | met |
 | acquisition_load_phase (our own row), `cal_err` in the same cases | 0 | 0 | ss_cold, ss_low_rc_cold | extracted core | met |
-| bootstrap_charge (our own row), vc against the DAC at the decision edges | -5 to 5 mV | 3.70 to 6.77 mV | ss_hot, ff_cold | extracted core | open |
-| cal_shift (our own row), large against small-signal f0 | -2 to 2% | -0.58 to 2.54% | tt, ss_low_rc_cold | extracted core | open |
+| bootstrap_charge (our own row), vc against the DAC at the decision edges | -5 to 5 mV | 3.62 to 6.94 mV | ss_hot, ff_cold | extracted core | open |
+| cal_shift (our own row), large against small-signal f0 | -2 to 2% | -0.54 to 2.33% | tt, ss_low_rc_cold | extracted core | open |
 | core_q (core alone), Q where the gate sets 20 MHz | 0.75 to 1.33 | 0.84 to 1.10 | ss_cold, ff_cold | extracted core | met |
 | core_f0 (core alone), f0 at the end of the gate search | 19 to 21 MHz | 20.00 MHz | all | extracted core | met |
 
-The span is a schematic row in the specification. We hold it on the extracted core, which reads about 6% lower, and the vcr is 16 um wide so that code 63 still reaches 24 MHz at ss_hot (note on the span on the extracted core).
+The span is a schematic row in the specification. `signoff/lowbiq_schematic.toml` holds it on the schematic with the estimated wire loads that `make schematic` adds to copies of the core's blocks, and the locked rows hold it on the extracted core as well, which reads about 4% lower because Magic counts the metal4 over the MIM plates again. Both read code 0 without output load and code 63 with 0.2 pF. The DAC's bottom tap is set for code 0 on the schematic at ff_cold, and the vcr is 16 um wide so that code 63 reaches 24 MHz at ss_hot on the extracted core (note on code 0 over 16 MHz on the schematic at ff_cold, and note on the span on the extracted core).
 
-Calibration takes 152 cycles of the 80 MHz clock rather than the plan's 136. The first two trials keep the vc bridge closed for 12 cycles while the DAC settles from its largest steps, and the bridge holds vc on the final code for 8 cycles before `cal_done` rises. Each trial counts its last two decision pairs, since the first fires as the bootstrap plates return, and a trial that ties ends the search at its code. The controller adds three codes to the code it finds. The clock leaf and the comparator's aperture delay cost 0.7 to 2.3 codes over the corners, `vc` sits 3.7 to 6.8 mV above the DAC during the trials, which costs about half a code at the slow corners and two at ff_cold, and a search without a tie lands half a step under the crossing (note on the calibration decision, and note on f0 under 19 MHz with other loads and release phases).
+Calibration takes 152 cycles of the 80 MHz clock rather than the plan's 136. The first two trials keep the vc bridge closed for 12 cycles while the DAC settles from its largest steps, and the bridge holds vc on the final code for 8 cycles before `cal_done` rises. Each trial counts its last two decision pairs, since the first fires as the bootstrap plates return, and a trial that ties ends the search at its code. The controller adds three codes to the code it finds. The clock leaf and the comparator's aperture delay cost 0.7 to 2.3 codes over the corners, `vc` sits 3.6 to 6.9 mV above the DAC during the trials, which costs about half a code at the slow corners and two at ff_cold, and a search without a tie lands half a step under the crossing (note on the calibration decision, and note on f0 under 19 MHz with other loads and release phases).
 
 The `whole` bench calibrates with 0.2 pF on `vout` and reset released at one phase of the tone. Our own row `f0_load_phase` runs the `calibration` bench, which builds the same circuit (`benches/whole_circuit.spice`), calibrates and reads f0 at the code found, with 0, 0.1 and 0.2 pF and with reset released in each quarter of the tone's period, at ss_cold and `ss_low_rc_cold`, where f0 lands nearest the two limits. The same cases at tt, ss_hot, ff_cold and ff_hot, run once outside CI, are in the note on f0 under 19 MHz with other loads and release phases.
 
-Power is averaged over four tone periods after `cal_done`, with the 100 mV calibration tone still on. The controller's logic is not simulated, so the bench adds the 119.6 uA that the flow's power report gives for it after `cal_done`. With the tone stopped the same sum reads 1.06 mW at tt (`power_idle_mw`, a figure no row holds). With a 150 mV tone at the found code it reads 1.40 mW (`power_150mv_mw`, which no row holds either), over the specification's 1.3 mW, because the buffer's M6 draws more with the swing. We list that as open with the buffer.
+Power is averaged over four tone periods after `cal_done`, with the 100 mV calibration tone still on. The controller's logic is not simulated, so the bench adds the 119.6 uA that the flow's power report gives for it after `cal_done`. With the tone stopped the same sum reads 1.06 mW at tt (`power_idle_mw`, a figure no row holds). With a 150 mV tone at the found code it reads 1.39 mW (`power_150mv_mw`, which no row holds either), over the specification's 1.3 mW, because the buffer's M6 draws more with the swing. We list that as open with the buffer.
 
-Two of our own rows are open. `cal_shift` misses at `ss_low_rc_cold`, where the inverting buffer compresses more than the class AB pair expands, with 2.54% on the extracted core (note on the calibration point against the small-signal f0). f0 still lands at 20.17 MHz there. `bootstrap_charge` misses at ff_cold with 6.77 mV, at `ss_low_rc_cold` with 5.21 mV and at ff_hot with 5.15 mV, while f0 after calibration is 20.03, 20.17 and 20.41 MHz there. Most of it is the channel's even harmonic and DC shift under the calibration tone, which the bootstrap carries onto `vc` by design, rather than charge (note on bootstrap charge at the fast corners, with three recorded attempts). At ff_cold it already missed on the schematic. At ff_hot the schematic reads 3.93 mV, and the wiring that the layout adds around `vc` makes up the rest (note on the bridge's complement next to `vc`). At `ss_low_rc_cold` the lvt park switches bring the plates to `vcm` in every trial, so the channel's DC shift under the tone reaches `vc` whole (note on f0 under 19 MHz with other loads and release phases).
+Two of our own rows are open. `cal_shift` misses at `ss_low_rc_cold`, where the inverting buffer compresses more than the class AB pair expands, with 2.33% on the extracted core (note on the calibration point against the small-signal f0). f0 still lands at 20.49 MHz there. `bootstrap_charge` misses at ff_cold with 6.94 mV and at `ss_low_rc_cold` with 5.66 mV, while f0 after calibration is 20.15 and 20.49 MHz there. Most of it is the channel's even harmonic and DC shift under the calibration tone, which the bootstrap carries onto `vc` by design, rather than charge (note on bootstrap charge at the fast corners, with three recorded attempts). At ff_cold it already missed on the schematic. At `ss_low_rc_cold` the lvt park switches bring the plates to `vcm` in every trial, so the channel's DC shift under the tone reaches `vc` whole (note on f0 under 19 MHz with other loads and release phases).
 
 The inverting buffer is the part that is still open. Its current is set by headroom rather than by `ibias` (`vdiba_op` reads 14.2% under fifteen times `ibias` at ss_cold and 11.0% over at ff_hot), it is not linear at the calibration swing by itself, and the phase lead of M5's gate takes most of the notch (note on the notch's residues). A push-pull buffer that mended the bias at ss_cold, the linearity and the notch was drawn and reviewed, but it lowered the top of the span to 22.22 MHz at ss_hot and put f0 at 21.04 MHz at ff_hot, so it is not merged (note on the push-pull buffer, and Design review, Review of the push-pull buffer).
 
@@ -124,10 +126,11 @@ The project needs `signoff`, the sign-off command installed on the chip machine 
 | `make whole` | the main job: the whole circuit at tt from reset, calibration through d_cosim, then AC, noise and THD at the found code |
 | `make layout` | the core's layout: each block's Magic script, then the core's, into `build/layout/` |
 | `make layout-png` | `doc/lowbiq_core_layout.png`, rendered from the built GDS with KLayout |
+| `make schematic` | copies of the core's blocks with their estimated wire loads in `build/schematic/`, written by `cells/wire_loads.tcl` |
 | `make model` | the Verilog-A model, compiled by OpenVAF into `build/model/lowbiq.osdi` |
 | `make logic` | the locked logic bench: the controller's cases in Icarus and Verilator and the reset test |
 | `make flow` | the locked flow bench: the controller through the stock OpenROAD flow into `build/flow`, then its slack, routing violations and power |
-| `make test` | the tests: the layout, the model, the measurement scripts' tests, the controller's Icarus cases and reset test, a synthesis read, then `signoff run` on each configuration in `signoff/` and the pending list |
+| `make test` | the tests: the layout, the model, the blocks' copies with wire loads, the measurement scripts' tests, the controller's Icarus cases and reset test, a synthesis read, then `signoff run` on each configuration in `signoff/` and the pending list |
 | `make blocks` | the block benches at every corner: VDIBA operating point, large-signal swing, comparator (also with 10 mismatch samples) and tune DAC |
 | `make crossings` | `signoff run` on the crossings' configuration, every row at the five corners and the six crossings of the specification's ranges with rows for the blocks, then `doc/crossings.rst` from its report. `make test` does not run it |
 | `make model-records` | the model's records at every corner (f0 against code, THD against amplitude, calibration from the four tone phases), then `doc/model_records.rst`. `make test` does not run it |
@@ -139,13 +142,13 @@ One `whole` run at tt on the extracted core takes 136 s of wall time on one core
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one block a file: `vdiba`, `bias`, `tune_dac` (typed out by `tune_dac.tcl`), `comparator`, `lowbiq_core`, `lowbiq` |
+| `cells/` | one block a file: `vdiba`, `bias`, `tune_dac` (typed out by `tune_dac.tcl`), `comparator`, `lowbiq_core`, `lowbiq`, and `wire_loads.tcl`, which writes the blocks' copies with estimated wire loads |
 | `layout/` | the Magic scripts of the core's blocks (`filter_capacitors`, `gate_feed`, `vdiba_bias`, `comparator`) and of the core, the procedures they share (`draw.tcl`) and the renderer of the layout's picture |
 | `rtl/` | `lowbiq_cal.sv` and its d_cosim wrapper |
 | `model/` | `lowbiq.va`, the Verilog-A filter |
 | `flow/` | the controller's flow configuration, SDC and timing and power report script |
 | `benches/` | ngspice decks for the locked rows (`whole`, `span`, `loop`, `startup`) and for our own row `f0_load_phase` (`calibration`), the circuit that `whole` and `calibration` share (`whole_circuit.spice`), the command benches `model`, `logic` and `flow`, the core's own bench (`core`), the block benches and the datasheet's benches, with the Tcl measurements they use |
-| `signoff/` | `lowbiq.toml`, the locked `lowbiq.limits.toml` copied from the specification's lock, `core.toml` for the drawn core alone, `pending`, `crossings/lowbiq.toml`, which adds the crossings as corners outside CI's reach, and `datasheet/lowbiq.toml`, which adds the datasheet's benches, also outside it |
+| `signoff/` | `lowbiq.toml`, the locked `lowbiq.limits.toml` copied from the specification's lock, `core.toml` for the drawn core alone, `lowbiq_schematic.toml` for the span on the schematic, `pending`, `crossings/lowbiq.toml`, which adds the crossings as corners outside CI's reach, and `datasheet/lowbiq.toml`, which adds the datasheet's benches, also outside it |
 | `tests/` | tests of the measurement scripts, the controller's Icarus benches, the inputs they read, and the planted faults (`faults/`) |
 | `doc/` | the datasheet and its plots (written by `datasheet_plots.py`), the design review table, the crossings' table (`crossings.rst`, written by `crossings.tcl`), the model's records (`model_records.rst`, written by `model_records.tcl`), the layout's picture (written by `make layout-png`) and one note for each design failure |
 

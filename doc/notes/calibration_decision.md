@@ -99,4 +99,4 @@ With ten mismatch samples at tt (`signoff sim signoff/lowbiq.toml whole --corner
 
 ## Since then
 
-The bootstrap's park switches are now lvt devices, so the plates reach `vcm` in every trial at the slow, cold corners too, and `vc` then sits 3.7 to 6.8 mV above the DAC at the decision edges at every corner. That costs about half a code at the slow corners and two at ff_cold, against the delay's 2.26 and 0.66 codes, so `CODE_OFFSET` is now 3. The figures above are from the controller and core before that change (note on f0 under 19 MHz with other loads and release phases).
+The bootstrap's park switches are now lvt devices, so the plates reach `vcm` in every trial at the slow, cold corners too, and `vc` then sits 3.6 to 6.9 mV above the DAC at the decision edges at every corner. That costs about half a code at the slow corners and two at ff_cold, against the delay's 2.26 and 0.66 codes, so `CODE_OFFSET` is now 3. The figures above are from the controller and core before that change (note on f0 under 19 MHz with other loads and release phases).

@@ -69,3 +69,16 @@ The same twelve cases at the other four corners, run once outside CI (`signoff s
 | ff_hot | 19.94 to 20.63 MHz | 19 to 21 |
 
 Over the six corners f0 after calibration spans 19.33 to 20.72 MHz, 7.0% of 20 MHz, where ss_cold and ss_low_rc_cold alone spanned 10.1% before.
+
+## Since then
+
+The DAC's string now starts lower (note on code 0 over 16 MHz on the schematic at ff_cold), which moves every code found by one or two and widens the steps a little. `signoff run signoff/lowbiq.toml` on that DAC gives `f0_load_phase` 19.60 to 20.71 MHz, with no `cal_err` in the 24 cases, and the same twelve cases at the other four corners (`signoff sim signoff/lowbiq.toml calibration --corner tt,ss_hot,ff_cold,ff_hot --at cload=0,0.1p,0.2p --at release=43.3n,55.8n,68.3n,80.8n -j 6`, 33 min 10 s while the datasheet's runs shared the machine) give:
+
+| Corner | f0 over the twelve cases | codes found |
+|---|---|---|
+| tt | 19.92 to 20.30 MHz | 31 to 33 |
+| ss_hot | 20.13 to 20.46 MHz | 49 to 50 |
+| ff_cold | 19.78 to 20.37 MHz | 13 to 15 |
+| ff_hot | 19.98 to 20.61 MHz | 20 to 23 |
+
+None of those 48 runs raised `cal_err`, and over the six corners f0 after calibration spans 19.60 to 20.71 MHz.
